@@ -1,0 +1,73 @@
+.subckt tomix_bias VDD VSS EN PD VQG IB_GM IB_CT IB_LO IB_SF
+
+* ENABLE INVERTERS
+xpdn PD EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; drives 0.1 pF of clamp gates outside
+xpdp PD EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xenn ENI PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; internal enable, light load
+xenp ENI PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* NMOS FOOTER
+* Every NMOS source of the core and mirrors returns through this switch. Long-L NMOS
+* leaks several nA per um at ff and 85 C, so the stack is opened in power-down.
+xfoot NSRC ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4      ; minimum L, 7 mV at 113 uA typical
+
+* BETA MULTIPLIER CORE
+xp2 PB PB VDD VDD sg13_lv_pmos w=6u l=1u ng=1               ; long L for mirror accuracy
+xp1 NA PB VDD VDD sg13_lv_pmos w=6u l=1u ng=1
+xn1 NA NA NSRC VSS sg13_lv_nmos w=5u l=0.5u ng=1            ; gm/ID near 25, weak inversion
+xn2 ND2 NA RTOP VSS sg13_lv_nmos w=40u l=0.5u ng=8          ; 8 units of xn1, delta V_GS = n Vt ln 8
+xn2c PB2 NC ND2 VSS sg13_lv_nmos w=10u l=0.5u ng=2          ; cascode, removes DIBL supply sensitivity of xn2
+xr1 RTOP NSRC VSS rppd w=0.5u l=53.9u b=0                   ; sets the PTAT current, 2.5 uA typical
+
+* CASCODE BIAS
+xpcb NC PB VDD VDD sg13_lv_pmos w=12u l=1u ng=2
+xncb NC NC NSRC VSS sg13_lv_nmos w=1u l=4u ng=1             ; strong inversion, NC about 0.56 V
+
+* V_GS/R_B BRANCH
+* xm1 holds its own V_GS across xrb through the follower xm2. The xm2 drain also carries
+* the PTAT copy, so the sum lands in the PS diode.
+xi1 NY PB VDD VDD sg13_lv_pmos w=6u l=1u ng=1               ; PTAT bias of xm1
+xm1 NY NX NSRC VSS sg13_lv_nmos w=40u l=2u ng=4             ; deep weak inversion, V_GS follows temperature more than process
+xm2 PS2 NY NX VSS sg13_lv_nmos w=20u l=0.5u ng=4            ; follower, 14 uA typical
+xrb NX NSRC VSS rppd w=0.5u l=22u b=0                       ; R_B, weight of the V_GS share
+
+* SUMMING MIRRORS
+xn3c PS2 NC ND3 VSS sg13_lv_nmos w=10u l=0.5u ng=2          ; cascode as xn2c
+xn3 ND3 NA NSRC VSS sg13_lv_nmos w=20u l=0.5u ng=4          ; 4 units of xn1, PTAT share
+xps PS PS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2             ; short L keeps the PS line fast
+xpns NS PS VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1
+xns NS NS NSRC VSS sg13_lv_nmos w=10u l=1u ng=4
+
+* OUTPUTS
+xogm IB_GM PS VDD VDD sg13_lv_pmos w=20u l=0.5u ng=8        ; 4 x xps
+xolo IB_LO PS VDD VDD sg13_lv_pmos w=34u l=0.5u ng=17       ; 6.8 x xps
+xosf IB_SF PS VDD VDD sg13_lv_pmos w=48u l=0.5u ng=16       ; 9.6 x xps
+xoct CT2 NS NSRC VSS sg13_lv_nmos w=45u l=1u ng=18          ; 4.5 x xns, 50 uA or more at ss_cold
+
+* START-UP
+* The pull-up is compared against a copy of the xn1 current, so the injector conducts
+* whenever the core runs below about half its current, in DC as well.
+xsup NST PD VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1          ; about 1 uA, off in power-down
+xsen NST NA NSRC VSS sg13_lv_nmos w=7.5u l=0.5u ng=1        ; 1.5 x xn1
+xkick NST ENI cap_cmim w=4u l=4u                            ; lifts NST on the enable edge instead of waiting for xsup
+xinj PB NST NSRC VSS sg13_lv_nmos w=0.3u l=1u ng=1          ; weak injector limits the overshoot
+
+* POWER-DOWN CLAMPS
+* The drains held at VDD in power-down reach the long-L NMOS only through minimum-length
+* switches, because the footer alone is bypassed by the NMOS diodes clamped to VSS.
+xspb PB ENI PB2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xsps PS ENI PS2 VSS sg13_lv_nmos w=4u l=0.13u ng=1          ; 38 mV typical, low overdrive
+xsct IB_CT ENI CT2 VSS sg13_lv_nmos w=5u l=0.13u ng=1       ; 0.13 V typical, IB_CT still sits near 0.7 V
+xcpb PB ENI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+xcps PS ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xcct IB_CT ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       ; IB_CT is a PMOS mirror gate in the termination
+xcna NA PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcnc NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcny NY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcns NS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xcst NST PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* QUAD-GATE RAIL
+xqgp VQG PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; charges 1 pF well within 15 ns
+xqgn VQG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends tomix_bias

@@ -1,0 +1,27 @@
+* RF transconductor with isolated ac and dc paths
+.subckt tomix_gm VSS RFP RFN DP DN IB_GM PD
+
+* PAIR
+* gm/ID about 12 at 1 mA, so 2/gm is near 165 ohm; minimum L for fT
+xm5 DP RFP SP VSS sg13_lv_nmos w=60u l=0.13u ng=12
+xm6 DN RFN SN VSS sg13_lv_nmos w=60u l=0.13u ng=12
+
+* DEGENERATION
+* The sources are joined only here, so Rdeg carries the signal and no dc.
+* 45 ohm trades IIP3 (+3 dBm at tt) for gain margin at ss_cold.
+xrdeg SP SN VSS rppd w=5u l=0.72u b=0
+
+* SINKS
+* Near IC = 1 for a low V_DSsat at ss_cold, 1:10 from the mirror input
+xm7 SP IB_GM VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
+xm8 SN IB_GM VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
+
+* MIRROR INPUT
+* The lv NMOS has gds/ID near 0.7/V even at L = 1 um, so the diode must sit at the sinks' V_DS.
+* Rs drops 0.17 V of the diode's V_GS. I x R from the bias is near constant, so this holds over corners.
+xm9 DG IB_GM VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
+xrs IB_GM DG VSS rppd w=1u l=6.6u b=0
+
+* MIRROR CLAMP
+xm10 IB_GM PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends tomix_gm

@@ -1,0 +1,175 @@
+import math
+
+import numpy as np
+
+STEP_SPREAD = 1e-6  # of the step
+EDGE_TOLERANCE = 1e-6  # of the step
+PERIOD_TOLERANCE = 1e-3  # of a period
+
+
+# DATA FILES
+
+def read_data(path, names):
+    try:
+        with open(path) as file:
+            lines = file.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+
+    header = lines[0].split() if lines else []
+    if not header or header[0] != "time":
+        raise ValueError(f"{path}: the first line must name the columns, starting with time")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} (columns are {' '.join(header)})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ValueError(f"{path}, line {number}: {len(fields)} values where {len(header)} are expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}, line {number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+
+    data = np.array(rows)
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path}: the data holds a value that is not finite")
+    time = data[:, 0]
+    try:
+        time_step(time)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return time, {name: data[:, header.index(name)] for name in names}
+
+
+def time_step(time):
+    if len(time) < 2:
+        raise ValueError("at least 2 time points are needed")
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if not step > 0:
+        raise ValueError("time does not increase")
+
+    # ngspice writes 9 significant digits by default, which is exact only for a round step
+    # such as 1 ps. Other steps need set numdgt=15 in the deck.
+    steps = np.diff(time)
+    spread = (steps.max() - steps.min()) / step
+    if spread > STEP_SPREAD:
+        raise ValueError(f"the time step is not uniform (spread {spread:.2g} of the step); "
+                         "run linearize and write enough digits")
+    return step
+
+
+def _window(time, start, stop):
+    step = time_step(time)
+    if not stop > start:
+        raise ValueError(f"window from {start:.6g} s to {stop:.6g} s is empty")
+
+    # Rows on an edge can land a hair either side, because linearize accumulates its step.
+    first = math.ceil((start - time[0]) / step - EDGE_TOLERANCE)
+    end = math.ceil((stop - time[0]) / step - EDGE_TOLERANCE)
+    if first < 0 or end > len(time):
+        raise ValueError(f"window from {start:.6g} s to {stop:.6g} s lies outside the data "
+                         f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    return slice(first, end), step
+
+
+# TONES AND LEVELS
+
+def tone(time, x, freq, start, stop):
+    rows, step = _window(time, start, stop)
+    periods = (rows.stop - rows.start) * step * freq
+    if round(periods) < 1 or abs(periods - round(periods)) > PERIOD_TOLERANCE:
+        raise ValueError(f"window from {start:.6g} s to {stop:.6g} s holds {periods:.4f} periods "
+                         f"of {freq:.6g} Hz, not a whole number")
+    phase = np.exp(-2j * np.pi * freq * time[rows])
+    return complex(2 * np.mean(np.asarray(x)[rows] * phase))
+
+
+def db20(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def dbm(v_peak, r_ohm):
+    return 10 * np.log10(np.abs(v_peak) ** 2 / (2 * r_ohm) / 1e-3)
+
+
+# FIGURES
+
+def conversion_gain_db(time, v_rf, v_if, f_rf, f_if, start, stop):
+    rf_amplitude = abs(tone(time, v_rf, f_rf, start, stop))
+    if_amplitude = abs(tone(time, v_if, f_if, start, stop))
+    if rf_amplitude == 0:
+        raise ValueError(f"no RF tone at {f_rf:.6g} Hz")
+    return float(db20(if_amplitude / rf_amplitude))
+
+
+def average_power_mw(time, v_supply, i_supply, start, stop):
+    rows, _ = _window(time, start, stop)
+    power = -np.mean(np.asarray(v_supply)[rows] * np.asarray(i_supply)[rows]) * 1e3
+    if power < 0:
+        raise ValueError(f"average power is {power:.4g} mW; the supply current must be given "
+                         "as ngspice reports it, negative when the source delivers power")
+    return float(power)
+
+
+def iip3_dbm(p_in_dbm, *, fund_100, im3_120, fund_80, im3_60):
+    amplitudes = {"fund_100": fund_100, "im3_120": im3_120, "fund_80": fund_80, "im3_60": im3_60}
+    for name, value in amplitudes.items():
+        if not value > 0:
+            raise ValueError(f"{name} must be a positive amplitude, got {value}")
+
+    high_side = p_in_dbm + db20(fund_100 / im3_120) / 2
+    low_side = p_in_dbm + db20(fund_80 / im3_60) / 2
+    return float(min(high_side, low_side))
+
+
+# WAKE-UP
+
+def enable_time(time, v_en, vdd):
+    level = np.asarray(v_en) - np.asarray(vdd) / 2
+    high = level >= 0
+    rises = np.flatnonzero(~high[:-1] & high[1:])
+    if rises.size == 0:
+        raise ValueError("EN never rises through vdd/2")
+
+    after = rises[0] + 1
+    if not high[after:].all():
+        fall = time[after + np.argmin(high[after:])]
+        raise ValueError(f"EN falls below vdd/2 again at {fall * 1e9:.3f} ns")
+
+    # linear crossing
+    before = after - 1
+    fraction = -level[before] / (level[after] - level[before])
+    return float(time[before] + fraction * (time[after] - time[before]))
+
+
+def window_amplitudes(time, x, freq, start, width):
+    step = time_step(time)
+    count = 0
+    while math.ceil((start + (count + 1) * width - time[0]) / step - EDGE_TOLERANCE) <= len(time):
+        count += 1
+    return np.array([abs(tone(time, x, freq, start + k * width, start + (k + 1) * width))
+                     for k in range(count)])
+
+
+def wake_time_ns(time, v_en, v_if, f_if, vdd, window_ns=10, tolerance_db=1):
+    t_en = enable_time(time, v_en, vdd)
+    amplitudes = window_amplitudes(time, v_if, f_if, t_en, window_ns * 1e-9)
+    if len(amplitudes) < 3:
+        raise ValueError(f"{len(amplitudes)} windows of {window_ns} ns fit after EN rises, "
+                         "at least 3 are needed")
+    final = amplitudes[-1]
+    if final == 0:
+        raise ValueError("the final IF amplitude is zero")
+
+    ratio = amplitudes / final
+    limit = 10 ** (tolerance_db / 20)
+    unsettled = np.flatnonzero((ratio > limit) | (ratio < 1 / limit))
+    first_settled = unsettled[-1] + 1 if unsettled.size else 0
+    return float((first_settled + 1) * window_ns)
