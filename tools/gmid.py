@@ -135,6 +135,20 @@ def read_wrdata(path, vectors):
 
 # GM/ID SWEEP
 
+def control_lines(vectors, analysis, data_name):
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(vectors),
+        analysis,
+        f"wrdata {data_name} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+
+
 def sweep_deck(device, corner):
     section, temperature = CORNERS[corner]
     sign = -1.0 if device.endswith("pmos") else 1.0
@@ -150,17 +164,7 @@ def sweep_deck(device, corner):
 
     vectors = [instance_vector(index, device, quantity)
                for index in range(1, len(LENGTHS_UM) + 1) for quantity in OPERATING_POINT]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
-        "wrdata sweep.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    lines += control_lines(vectors, f"dc vg 0 {sign * VGS_STOP:g} {sign * VGS_STEP:g}", "sweep.txt")
     return "\n".join(lines) + "\n", vectors
 
 
@@ -341,17 +345,7 @@ def leakage():
     vectors = []
     for index in range(1, len(cases) + 1):
         vectors += [f"i(vd{index})", instance_vector(index, device, "ids")]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(vectors),
-        "dc vg 0 0 1",
-        "wrdata leakage.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
+    lines += control_lines(vectors, "dc vg 0 0 1", "leakage.txt")
     data_file = run_ngspice(RUN_DIR / "leakage", "\n".join(lines) + "\n", "leakage.txt")
     data = read_wrdata(data_file, vectors)
     if data.shape[0] != 1:

@@ -25,8 +25,8 @@ isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), s
 
 All figures come from the schematic (kit devices with estimated wire loads), in the run
 `signoff run signoff/tomix.toml -v` of 2026-12-24 on this tree. The verdict of that run is
-SIGNOFF OPEN: every binding row on transistors is met, and the rows that need the model wait for
-it (see `signoff/pending`).
+SIGNOFF OPEN: every binding row on transistors is met, the rows that need the model wait for it,
+and two of the project's own headroom rows are still unmet (see `signoff/pending`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|---|
@@ -38,6 +38,9 @@ it (see `signoff/pending`).
 | Power-down supply current (uA) | at most 2 | | | 0.27 | |
 | Active power (mW) | at most 10.5 | 8.41 | | | |
 | LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 | -60.1 | | | stretch |
+| Sink saturation margin (mV), own row | at least 50 | 42.5 | 25.6 | 57.6 | unmet, pending |
+| Pair saturation margin (mV), own row | at least 50 | 186.8 | 85.7 | 266.4 | |
+| Quad margin at the LO crossing (mV), own row | at least 0 | 117.6 | 212.2 | -8.6 | unmet, pending |
 | IIP3, P1dB, SSB NF, model gain | | | | | model not built yet |
 
 The two-tone bench was checked once outside CI (`runs/two_tone_floor.txt`). With one tone the
