@@ -7,34 +7,13 @@ tomix conversion gain, active power and LO feedthrough
 
 .param vdd=1.2
 .param prf_dbm=-30
-.param vrf={sqrt(800*1e-3*pwr(10, prf_dbm/10))/2}
-.param vlo={sqrt(800*1e-3)/2}
 
 * SUPPLY AND ENABLE
 vsup vdd 0 {vdd}
 venb enb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xinv en enb vdd 0 sg13g2_inv_1
 
-* RF FROM 50 OHM PER SIDE
-* 10 pF per side stands for the LNA coupling capacitor
-vrfp rfsp 0 sin(0 {vrf} 2.4g)
-vrfn rfsn 0 sin(0 {-vrf} 2.4g)
-rrfp rfsp rfcp 50
-rrfn rfsn rfcn 50
-crfp rfcp rfp 10p
-crfn rfcn rfn 10p
-
-* LO AT 0 DBM FROM 50 OHM PER SIDE
-vlop losp 0 sin(0 {vlo} 2.5g)
-vlon losn 0 sin(0 {-vlo} 2.5g)
-rlop losp lop 50
-rlon losn lon 50
-
-* IF LOAD
-rif ifp ifn 1k
-cif ifp ifn 0.5p
-
-xdut vdd 0 en rfp rfn lop lon ifp ifn tomix
+.include drive.inc
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ runs/leakage.txt: $(REVIEW) review/leakage.sp circuits/*.spice
 runs/op_start.txt: $(REVIEW) review/op_start.sp review/op_nodeset.sp review/enabled.inc circuits/*.spice
 	$(call review_bench,op_start op_nodeset,$(ALL_CORNERS))
 
-runs/wake_probe.txt: $(REVIEW) review/wake_probe.sp circuits/*.spice
+runs/wake_probe.txt: $(REVIEW) review/wake_probe.sp benches/drive.inc circuits/*.spice
 	$(call review_bench,wake_probe,ss_cold)
 
 runs/device_leakage.txt: tools/gmid.py

@@ -6,26 +6,14 @@ tomix wake-up with the bias lines and CT probed
 .include ../circuits/tomix.spice
 
 .param vdd=1.2
-.param vrf={sqrt(800*1e-3*pwr(10, -30/10))/2}
-.param vlo={sqrt(800*1e-3)/2}
+.param prf_dbm=-30
 
 * EN RISES NEAR 20 NS
 vsup vdd 0 {vdd}
 venb enb 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xinv en enb vdd 0 sg13g2_inv_1
-vrfp rfsp 0 sin(0 {vrf} 2.4g)
-vrfn rfsn 0 sin(0 {-vrf} 2.4g)
-rrfp rfsp rfcp 50
-rrfn rfsn rfcn 50
-crfp rfcp rfp 10p
-crfn rfcn rfn 10p
-vlop losp 0 sin(0 {vlo} 2.5g)
-vlon losn 0 sin(0 {-vlo} 2.5g)
-rlop losp lop 50
-rlon losn lon 50
-rif ifp ifn 1k
-cif ifp ifn 0.5p
-xdut vdd 0 en rfp rfn lop lon ifp ifn tomix
+
+.include ../benches/drive.inc
 
 .control
 set num_threads=1
