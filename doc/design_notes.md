@@ -5,12 +5,13 @@ Figures come from the schematic with estimated wire loads, in the runs named.
 
 ## The gm sinks carried 0.86 mA instead of 1 mA
 
-The first cut gave M7 and M8 a 1:10 ratio to the mirror input. At tt the sinks carried 0.86 mA.
+The first cut gave M7 and M8 a 1:10 ratio to the mirror input. At tt the sinks carried 0.86 mA
+(a scratch operating point with an ideal stand-in bias, not kept).
 The lv NMOS has gds/ID near 0.7 per volt at L = 0.5 um (0.6 per volt at L = 1 um), and the
 sinks sit at 0.2 V while the diode sits at its V_GS of 0.38 V. Widening the sinks to 1:11.4 fixed
 tt but not the corners, because the V_GS of the diode moves with the corner: the ratio became 9.6
 at ss_cold and 11.4 at ff_hot, and at ff_hot I x R_L reached 0.41 V and pushed the quad into
-triode. We put an rppd in the diode's drain so that it drops 0.17 V (a near-constant I x R from
+triode (earlier versions of the headroom review run, since overwritten). We put an rppd in the diode's drain so that it drops 0.17 V (a near-constant I x R from
 the bias), which brings the diode close to the sinks' V_DS, and returned to 1:10. The ratio is
 now 9.9 at tt, 9.0 at ss_cold and 11.0 at ff_hot (``runs/headroom.txt``), so the fix is partial
 (see R4 in the review table).
@@ -19,7 +20,7 @@ now 9.9 at tt, 9.0 at ss_cold and 11.0 at ff_hot (``runs/headroom.txt``), so the
 
 The PMOS CT driver was first drawn at L = 0.5 um in strong inversion. At ss_cold only 0.26 V is
 left across it, so it left saturation and the CT current fell to 0.50 mA with the ideal
-stand-in bias used at that stage. It is now at L = 0.35 um near gm/ID 12. With the real bias it
+stand-in bias used at that stage (a scratch run, not kept). It is now at L = 0.35 um near gm/ID 12. With the real bias it
 gives 0.47 mA at ss_cold, because IB_CT itself is low there (``runs/headroom.txt``).
 
 ## The sinks had 8 mV of margin at ss_cold
@@ -27,7 +28,8 @@ gives 0.47 mA at ss_cold, because IB_CT itself is low there (``runs/headroom.txt
 The CT replica was drawn at 0.65 of the pair's width while the CT to sink current ratio is
 about 0.6, so the pair ran at a higher density than its replica and took more V_GS, which came
 out of the sinks' V_DS. The replica is now 0.6 of M5 and its rppd drops 0.21 V at tt. The sinks
-sit 26 mV above V_DSsat at ss_cold (``runs/headroom.txt``).
+sit 26 mV above V_DSsat at ss_cold (``runs/headroom.txt``), which is still short of the 50 mV
+that the own row ``sink_margin`` asks for.
 
 ## Conversion gain margin at the corners
 
@@ -38,13 +40,13 @@ With Rdeg at 70 ohm the gain was -0.1 dB at tt with an ideal stand-in bias, too 
 ## The reference moved with the supply
 
 The weak-inversion beta multiplier first moved by about 10 % between 1.08 and 1.32 V through
-DIBL in its long devices. The 8x device and the PTAT copy are now cascoded from a separate
+DIBL in its long devices (block-level runs of the bias, not kept). The 8x device and the PTAT copy are now cascoded from a separate
 strong-inversion bias.
 
 ## Power-down current through nodes held at VDD
 
 With the PMOS mirror gates clamped to VDD, drains of long-L NMOS that connect to those nodes
-leaked 0.53 uA at ff_hot. Each such node now reaches the long-L NMOS only through a
+leaked 0.53 uA at ff_hot (a block-level run of the bias, not kept). Each such node now reaches the long-L NMOS only through a
 minimum-length switch, which leaks 6 to 7 times less for the same width
 (``runs/device_leakage.txt``).
 
