@@ -17,10 +17,11 @@ xm7 SP IB_GM VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
 xm8 SN IB_GM VSS VSS sg13_lv_nmos w=200u l=0.5u ng=40
 
 * MIRROR INPUT
-* The lv NMOS has gds/ID near 0.7/V even at L = 1 um, so the diode must sit at the sinks' V_DS.
-* Rs drops 0.17 V of the diode's V_GS. I x R from the bias is near constant, so this holds over corners.
+* The lv NMOS has gds/ID near 0.7/V even at L = 1 um, so the diode must sit near the sinks' V_DS.
+* Rs drops 0.12 V of the diode's V_GS. I x R from the bias is near constant, so the drop holds over
+* corners, and the diode stays at or above the sinks' V_DS where its V_GS is lowest (ff_hot).
 xm9 DG IB_GM VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4
-xrs IB_GM DG VSS rppd w=1u l=6.6u b=0
+xrs IB_GM DG VSS rppd w=1u l=4.6u b=0
 
 * MIRROR CLAMP
 xm10 IB_GM PD VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -49,22 +49,24 @@ commands that produced them. All figures come from the schematic with estimated 
      - At the LO crossing the quad's V_GD equals I x R_L. With too much current at ff_hot the
        quad enters triode and shunts the load.
      - serious
-     - The reference holds I x R near 0.34 V over corners, and the gm mirror input now sits at
-       the sinks' V_DS so that the 1:10 ratio holds. Still open at ff_hot: I x R_L is 0.395 V
-       against V_th(quad) of 0.430 V, and M1 to M4 sit 9 mV inside the triode edge at the
-       crossing (``runs/headroom.txt``). The plan's 0.1 V of margin below V_th is not met.
-       ``conv_gain`` holds at ff_hot.
-     - ``runs/headroom.txt`` at ss_cold and ff_hot, ``conversion`` at ff_hot. The model's
+     - The reference holds I x R near 0.34 V over corners, and the gm mirror input now sits
+       near the sinks' V_DS so that the 1:10 ratio holds better (9.5, 8.7 and 10.4 at tt,
+       ss_cold and ff_hot). At ff_hot I x R_L is 0.374 V against V_th(quad) of 0.430 V, and
+       M1 to M4 sit 9 mV above the triode edge at the crossing (``runs/headroom.txt``). The
+       own row ``quad_margin`` holds this at every corner. The plan's 0.1 V below V_th is not
+       met (56 mV at ff_hot).
+     - ``runs/headroom.txt``, row ``quad_margin``, ``conversion`` at ff_hot. The model's
        iip3 at ff_hot waits for the model.
    * - R5
      - Sinks in triode at ss_cold would let the pair current follow CT instead of the mirror.
      - moderate
      - Sinks near IC = 1 at L = 0.5 um, V_DS set by the CT replica (see S1). At ss_cold the
-       sinks sit 26 mV above their V_DSsat and the pair 86 mV (``runs/headroom.txt``). CT
-       stepped by 30 mV moves the sink current by 2.0 to 2.7 % (``runs/ct_step.txt``), which
+       sinks sit 29 mV above their V_DSsat and the pair 88 mV (``runs/headroom.txt``). CT
+       stepped by 30 mV moves the sink current by 1.6 to 2.7 % (``runs/ct_step.txt``), which
        misses the 1 % set in the review. The lv NMOS has gds/ID near 0.7 per volt even at
        L = 1 um, so a longer sink does not help, and a cascode has no headroom. Open.
-     - ``runs/headroom.txt``, ``runs/ct_step.txt``. The slow-cold crossing has not been run.
+     - Rows ``sink_margin`` (unmet, pending) and ``pair_margin``, ``runs/headroom.txt``,
+       ``runs/ct_step.txt``. The slow-cold crossing has not been run.
    * - R6
      - CT must charge 2 x 10 pF of RF coupling and its bypass within the wake-up budget.
      - serious
@@ -80,7 +82,7 @@ commands that produced them. All figures come from the schematic with estimated 
      - Static start-up in tomix_bias that injects while the core is below about half its
        working current, in DC too, and is cut off in power-down. A plain ``.op`` and one started
        from the zero-current node voltages land on the same sink current at every corner
-       (956, 837 and 1228 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
+       (925, 808 and 1163 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
      - ``runs/op_start.txt``. The model bench's own sink-current check waits for the model.
    * - R8
      - Once tomix_gm is drawn, a schematic-only Rdeg slip would not reach the model.
@@ -112,7 +114,7 @@ commands that produced them. All figures come from the schematic with estimated 
      - serious
      - The replica sink is an rppd (about 330 ohm) that drops 0.2 V at the replica current,
        so the sinks' V_DS no longer rests on two current sources in series. Still open: the
-       sinks' V_DS is 154, 201 and 251 mV at ss_cold, tt and ff_hot (``runs/headroom.txt``),
+       sinks' V_DS is 157, 204 and 256 mV at ss_cold, tt and ff_hot (``runs/headroom.txt``),
        because the ratio of IB_CT to IB_GM from the bias moves from 0.56 to 0.71 over corners
        (same run).
      - ``runs/headroom.txt``, ``runs/ct_step.txt``. The ss_cold mismatch run is still to do.

@@ -26,38 +26,40 @@ isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), s
 All figures come from the schematic (kit devices with estimated wire loads), in the run
 `signoff run signoff/tomix.toml -v` of 2026-12-24 on this tree. The verdict of that run is
 SIGNOFF OPEN: every binding row on transistors is met, the rows that need the model wait for it,
-and two of the project's own headroom rows are still unmet (see `signoff/pending`).
+and one of the project's own headroom rows is still unmet (see `signoff/pending`).
 
 | Row | Limit | tt | ss_cold | ff_hot | Notes |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least -2 | 0.44 | 1.57 | -0.80 | |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 0.12 to 0.79 | | | |
-| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 | 2.90 | | | stretch -2 met |
+| Conversion gain (dB) | at least -2 | 0.33 | 1.44 | -0.75 | |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 0.01 to 0.70 | | | |
+| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 | 2.87 | | | stretch -2 met |
 | Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 | 60 | 30 | 10 ns windows |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 119.9 | 122.6 | 118.2 | includes the ramp |
 | Power-down supply current (uA) | at most 2 | | | 0.27 | |
-| Active power (mW) | at most 10.5 | 8.41 | | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 | -60.1 | | | stretch |
-| Sink saturation margin (mV), own row | at least 50 | 42.5 | 25.6 | 57.6 | unmet, pending |
-| Pair saturation margin (mV), own row | at least 50 | 186.8 | 85.7 | 266.4 | |
-| Quad margin at the LO crossing (mV), own row | at least 0 | 117.6 | 212.2 | -8.6 | unmet, pending |
+| Active power (mW) | at most 10.5 | 8.34 | | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 | -60.2 | | | stretch |
+| Sink saturation margin (mV), own row | at least 50 | 46.6 | 29.3 | 65.5 | unmet, pending |
+| Pair saturation margin (mV), own row | at least 50 | 188.8 | 87.6 | 271.0 | |
+| Quad margin at the LO crossing (mV), own row | at least 0 | 127.1 | 222.1 | 8.9 | |
 | IIP3, P1dB, SSB NF, model gain | | | | | model not built yet |
 
 The two-tone bench was checked once outside CI (`runs/two_tone_floor.txt`). With one tone the
-IM3 bins hold -115 dBc, against -54 dBc of real IM3 at -24 dBm per tone. From -24 to -30 dBm per
-tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1 slope.
+IM3 bins hold -116 dBc, against -54 dBc of real IM3 at -24 dBm per tone. From -24 to -30 dBm per
+tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1 slope, and the IIP3 moves
+from 2.87 to 2.88 dBm.
 
 Wall time of each bench run in that sign-off run, with eight runs sharing the eight cores:
 
 | Bench | Runs | Wall time of one run |
 |---|---|---|
-| conversion | 3 corners and 8 samples | 96 to 121 s |
+| conversion | 3 corners and 8 samples | 106 to 139 s |
 | two_tone | tt | 107 s |
-| wake_up | 3 corners | 114 to 116 s |
-| power_down | ff_hot | 47 s |
-| start_up | 3 corners | 1 to 2 s |
+| wake_up | 3 corners | 115 to 119 s |
+| power_down | ff_hot | 55 s |
+| start_up | 3 corners | 2 s |
+| headroom | 3 corners | under 1 s |
 
-The whole sign-off run took 4 min on 8 cores.
+The whole sign-off run took 4 min 16 s on 8 cores.
 
 ## Getting started
 

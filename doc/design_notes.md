@@ -11,10 +11,12 @@ The lv NMOS has gds/ID near 0.7 per volt at L = 0.5 um (0.6 per volt at L = 1 um
 sinks sit at 0.2 V while the diode sits at its V_GS of 0.38 V. Widening the sinks to 1:11.4 fixed
 tt but not the corners, because the V_GS of the diode moves with the corner: the ratio became 9.6
 at ss_cold and 11.4 at ff_hot, and at ff_hot I x R_L reached 0.41 V and pushed the quad into
-triode (earlier versions of the headroom review run, since overwritten). We put an rppd in the diode's drain so that it drops 0.17 V (a near-constant I x R from
-the bias), which brings the diode close to the sinks' V_DS, and returned to 1:10. The ratio is
-now 9.9 at tt, 9.0 at ss_cold and 11.0 at ff_hot (``runs/headroom.txt``), so the fix is partial
-(see R4 in the review table).
+triode (earlier versions of the headroom review run, since overwritten). We put an rppd in the diode's drain so that it takes off part of the diode's V_GS as a
+near-constant I x R drop, which brings the diode close to the sinks' V_DS, and returned to
+1:10. A drop of 0.17 V still left the ratio at 11.0 at ff_hot, where the diode's V_GS is lowest,
+and the quad 9 mV inside triode at the LO crossing (an earlier headroom run, since overwritten).
+With 0.12 V the ratio is 9.5 at tt, 8.7 at ss_cold and 10.4 at ff_hot, and the quad sits 9 mV
+above the triode edge at ff_hot (``runs/headroom.txt``). The gain at tt fell by 0.1 dB.
 
 ## The CT driver fell short at ss_cold
 
@@ -28,7 +30,7 @@ gives 0.47 mA at ss_cold, because IB_CT itself is low there (``runs/headroom.txt
 The CT replica was drawn at 0.65 of the pair's width while the CT to sink current ratio is
 about 0.6, so the pair ran at a higher density than its replica and took more V_GS, which came
 out of the sinks' V_DS. The replica is now 0.6 of M5 and its rppd drops 0.21 V at tt. The sinks
-sit 26 mV above V_DSsat at ss_cold (``runs/headroom.txt``), which is still short of the 50 mV
+sit 29 mV above V_DSsat at ss_cold (``runs/headroom.txt``), which is still short of the 50 mV
 that the own row ``sink_margin`` asks for.
 
 ## Conversion gain margin at the corners
