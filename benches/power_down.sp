@@ -16,6 +16,7 @@ venb enb0 0 pwl(0 0 20n 0 20.1n {vdd})
 venh enb enb0 0
 xinv en enb vdd 0 sg13g2_inv_1
 
+* RF AND LO STAY APPLIED
 .include drive.inc
 
 .control
