@@ -8,7 +8,6 @@ tomix two-tone intermodulation at 2.40 and 2.42 GHz
 .param vdd=1.2
 .param ptone_dbm=-24
 .param vtone={sqrt(800*1e-3*pwr(10, ptone_dbm/10))/2}
-.param vlo={sqrt(800*1e-3)/2}
 
 * SUPPLY AND ENABLE
 * EN is held high, so the run starts from the enabled operating point.
@@ -26,17 +25,7 @@ rrfn rfsn2 rfcn 50
 crfp rfcp rfp 10p
 crfn rfcn rfn 10p
 
-* LO AT 0 DBM FROM 50 OHM PER SIDE
-vlop losp 0 sin(0 {vlo} 2.5g)
-vlon losn 0 sin(0 {-vlo} 2.5g)
-rlop losp lop 50
-rlon losn lon 50
-
-* IF LOAD
-rif ifp ifn 1k
-cif ifp ifn 0.5p
-
-xdut vdd 0 en rfp rfn lop lon ifp ifn tomix
+.include lo_load.inc
 
 .control
 set num_threads=1

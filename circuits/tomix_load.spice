@@ -1,10 +1,9 @@
 * IF load resistors and LO shunt
-.subckt tomix_load VDD IFXP IFXN
+.subckt tomix_load VDD VSS IFXP IFXN
 
 * 350 ohm, 1 mA each
-* The cell has no VSS port, so the substrate terminal goes to VDD. Both are ac ground.
-xr1 VDD IFXP VDD rppd w=2u l=2.45u b=0
-xr2 VDD IFXN VDD rppd w=2u l=2.45u b=0
+xr1 VDD IFXP VSS rppd w=2u l=2.45u b=0
+xr2 VDD IFXN VSS rppd w=2u l=2.45u b=0
 
 * IF shunt
 * 0.4 pF across the pair is 0.8 pF per side, a pole near 570 MHz that costs 0.1 dB at IF.

@@ -3,7 +3,7 @@ tomix enabled operating point from the zero-current state
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include enabled.inc
+.include ../benches/enabled.inc
 
 .param vdd=1.2
 

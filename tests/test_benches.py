@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+import kit  # noqa: E402
+
+# Replica in benches/headroom.sp and the device whose V_DSsat it stands for
+REPLICAS = {
+    "xq1": ("tomix_quad", "xm1"), "xq2": ("tomix_quad", "xm2"),
+    "xq3": ("tomix_quad", "xm3"), "xq4": ("tomix_quad", "xm4"),
+    "xp5": ("tomix_gm", "xm5"), "xp6": ("tomix_gm", "xm6"),
+    "xs7": ("tomix_gm", "xm7"), "xs8": ("tomix_gm", "xm8"),
+}
+
+
+def bench_devices(path):
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in REPLICAS:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            devices[words[0].lower()] = {key: kit.value(text) for key, text in sizes.items()}
+            devices[words[0].lower()]["model"] = [word for word in words if "=" not in word][-1]
+    return devices
+
+
+def test_headroom_replicas_match_the_schematic():
+    replicas = bench_devices(ROOT / "benches" / "headroom.sp")
+    assert sorted(replicas) == sorted(REPLICAS)
+    for name, (cell, device) in REPLICAS.items():
+        _, devices = kit.read_schematic(cell)
+        original = devices[device]
+        assert replicas[name]["model"] == original["model"], f"{name} is not a {original['model']}"
+        for key in ("w", "l", "ng"):
+            assert replicas[name][key] == pytest.approx(original[key]), f"{name} {key} differs from {cell} {device}"
