@@ -10,11 +10,11 @@
 .subckt tomix VDD VSS EN RFP RFN LOP LON IFP IFN
 
 * BLOCKS
-xbias VDD VSS EN PD VQG IB_GM IB_CT IB_LO IB_SF tomix_bias
-xterm VDD VSS RFP RFN IB_CT PD tomix_term
+xbias VDD VSS EN PD IB_GM IB_CT IB_LO IB_SF tomix_bias
+xterm VDD VSS RFP RFN IB_CT PD VQG tomix_term
 xgm VSS RFP RFN DP DN IB_GM PD tomix_gm
 xquad DP DN LQP LQN IFXP IFXN VSS tomix_quad
-xload VDD IFXP IFXN tomix_load
+xload VDD VSS IFXP IFXN tomix_load
 xlobuf VDD VSS VQG LOP LON LQP LQN IB_LO PD tomix_lobuf
 xifbuf VDD VSS IFXP IFXN IFP IFN IB_SF PD tomix_ifbuf
 

@@ -1,4 +1,4 @@
-.subckt tomix_bias VDD VSS EN PD VQG IB_GM IB_CT IB_LO IB_SF
+.subckt tomix_bias VDD VSS EN PD IB_GM IB_CT IB_LO IB_SF
 
 * ENABLE INVERTERS
 xpdn PD EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; drives 0.1 pF of clamp gates outside
@@ -14,10 +14,10 @@ xfoot NSRC ENI VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4      ; minimum L, 7 mV at
 * BETA MULTIPLIER CORE
 xp2 PB PB VDD VDD sg13_lv_pmos w=6u l=1u ng=1               ; long L for mirror accuracy
 xp1 NA PB VDD VDD sg13_lv_pmos w=6u l=1u ng=1
-xn1 NA NA NSRC VSS sg13_lv_nmos w=5u l=0.5u ng=1            ; gm/ID near 25, weak inversion
-xn2 ND2 NA RTOP VSS sg13_lv_nmos w=40u l=0.5u ng=8          ; 8 units of xn1, delta V_GS = n Vt ln 8
+xn1 NA NA NSRC VSS sg13_lv_nmos w=10u l=1u ng=1            ; weak inversion, 10 um2 for matching
+xn2 ND2 NA RTOP VSS sg13_lv_nmos w=80u l=1u ng=8          ; 8 units of xn1, delta V_GS = n Vt ln 8
 xn2c PB2 NC ND2 VSS sg13_lv_nmos w=10u l=0.5u ng=2          ; cascode, removes DIBL supply sensitivity of xn2
-xr1 RTOP NSRC VSS rppd w=0.5u l=53.9u b=0                   ; sets the PTAT current, 2.5 uA typical
+xr1 RTOP NSRC VSS rppd w=0.5u l=60u b=0                   ; sets the PTAT current, 2.2 uA typical
 
 * CASCODE BIAS
 xpcb NC PB VDD VDD sg13_lv_pmos w=12u l=1u ng=2
@@ -33,7 +33,7 @@ xrb NX NSRC VSS rppd w=0.5u l=22u b=0                       ; R_B, weight of the
 
 * SUMMING MIRRORS
 xn3c PS2 NC ND3 VSS sg13_lv_nmos w=10u l=0.5u ng=2          ; cascode as xn2c
-xn3 ND3 NA NSRC VSS sg13_lv_nmos w=20u l=0.5u ng=4          ; 4 units of xn1, PTAT share
+xn3 ND3 NA NSRC VSS sg13_lv_nmos w=40u l=1u ng=4          ; 4 units of xn1, PTAT share
 xps PS PS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=2             ; short L keeps the PS line fast
 xpns NS PS VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1
 xns NS NS NSRC VSS sg13_lv_nmos w=10u l=1u ng=4
@@ -42,13 +42,17 @@ xns NS NS NSRC VSS sg13_lv_nmos w=10u l=1u ng=4
 xogm IB_GM PS VDD VDD sg13_lv_pmos w=20u l=0.5u ng=8        ; 4 x xps
 xolo IB_LO PS VDD VDD sg13_lv_pmos w=34u l=0.5u ng=17       ; 6.8 x xps
 xosf IB_SF PS VDD VDD sg13_lv_pmos w=48u l=0.5u ng=16       ; 9.6 x xps
-xoct CT2 NS NSRC VSS sg13_lv_nmos w=45u l=1u ng=18          ; 4.5 x xns, 50 uA or more at ss_cold
+
+* CT OUTPUT
+* IB_CT sits a PMOS V_SG below VDD, so the copy is cascoded to keep CT off the supply.
+xoct CT3 NS NSRC VSS sg13_lv_nmos w=62.5u l=1u ng=25        ; 6.25 x xns, 68 uA typical
+xoctc CT2 NC CT3 VSS sg13_lv_nmos w=60u l=0.5u ng=12
 
 * START-UP
 * The pull-up is compared against a copy of the xn1 current, so the injector conducts
 * whenever the core runs below about half its current, in DC as well.
 xsup NST PD VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1          ; about 1 uA, off in power-down
-xsen NST NA NSRC VSS sg13_lv_nmos w=7.5u l=0.5u ng=1        ; 1.5 x xn1
+xsen NST NA NSRC VSS sg13_lv_nmos w=15u l=1u ng=1        ; 1.5 x xn1
 xkick NST ENI cap_cmim w=4u l=4u                            ; lifts NST on the enable edge instead of waiting for xsup
 xinj PB NST NSRC VSS sg13_lv_nmos w=0.3u l=1u ng=1          ; weak injector limits the overshoot
 
@@ -66,8 +70,4 @@ xcnc NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcny NY PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcns NS PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcst NST PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* QUAD-GATE RAIL
-xqgp VQG PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2          ; charges 1 pF well within 15 ns
-xqgn VQG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends tomix_bias

@@ -11,8 +11,8 @@ tomix sink current against a 30 mV step of the pair gate bias
 vsup vdd 0 {vdd}
 venb enb 0 0
 xinv en enb vdd 0 sg13g2_inv_1
-xbias vdd 0 en pd vqg ib_gm ib_ct ib_lo ib_sf tomix_bias
-xterm vdd 0 ctp ctn ib_ct pd tomix_term
+xbias vdd 0 en pd ib_gm ib_ct ib_lo ib_sf tomix_bias
+xterm vdd 0 ctp ctn ib_ct pd vqg tomix_term
 rctp ctp 0 1g
 rctn ctn 0 1g
 rlo ib_lo 0 5k
@@ -22,7 +22,7 @@ rsf ib_sf 0 5k
 vct ct 0 0.8
 xgm 0 ct ct dp dn ib_gm pd tomix_gm
 xquad dp dn vqg vqg ifxp ifxn 0 tomix_quad
-xload vdd ifxp ifxn tomix_load
+xload vdd 0 ifxp ifxn tomix_load
 
 .control
 set num_threads=1
