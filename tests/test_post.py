@@ -105,9 +105,21 @@ def test_wake_up_from_signoff_dir(tmp_path):
     assert got == pytest.approx({"wake_ns": 60.0, "final_mv": 300.0}, abs=1e-3)
 
 
+def test_quad_current_gain(tmp_path):
+    # RF leaks to the output and IF to the input; only the RF bin in and the IF bin out count.
+    time = np.arange(0, 80e-9 + STEP / 2, STEP)
+    write_data(tmp_path / "quad_conv.data", {
+        "time": time,
+        "irf": cosine(time, 100e-6, 2.4e9) + cosine(time, 30e-6, 100e6),
+        "iif": cosine(time, 57e-6, 100e6, phase=1.1) + cosine(time, 80e-6, 2.4e9),
+    })
+    got = figures(run_post("quad", "--dir", str(tmp_path)))
+    assert got == pytest.approx({"current_gain": 0.57}, abs=1e-4)
+
+
 # ERRORS
 
-@pytest.mark.parametrize("case", ["garbled", "flat_enable", "missing", "no_dir", "no_pin"])
+@pytest.mark.parametrize("case", ["garbled", "flat_enable", "missing", "no_dir", "no_pin", "no_rf"])
 def test_errors_print_no_figure(tmp_path, case):
     time = np.arange(0, 100e-9 + STEP / 2, STEP)
     args = ["wake_up", "--dir", str(tmp_path)]
@@ -118,6 +130,10 @@ def test_errors_print_no_figure(tmp_path, case):
                                                "vif": cosine(time, 0.3, 100e6), "vdd": np.full_like(time, 1.2)})
     elif case == "no_dir":
         args = ["wake_up"]
+    elif case == "no_rf":
+        write_data(tmp_path / "quad_conv.data", {"time": time, "irf": np.zeros_like(time),
+                                                 "iif": cosine(time, 1e-4, 100e6)})
+        args = ["quad", "--dir", str(tmp_path)]
     elif case == "no_pin":
         write_data(tmp_path / "two_tone.data", {"time": time, "vif": cosine(time, 0.1, 100e6)})
         args = ["two_tone", "--dir", str(tmp_path)]

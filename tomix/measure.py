@@ -101,12 +101,17 @@ def dbm(v_peak, r_ohm):
 
 # FIGURES
 
-def conversion_gain_db(time, v_rf, v_if, f_rf, f_if, start, stop):
-    rf_amplitude = abs(tone(time, v_rf, f_rf, start, stop))
-    if_amplitude = abs(tone(time, v_if, f_if, start, stop))
+def conversion_ratio(time, x_rf, x_if, f_rf, f_if, start, stop):
+    """IF amplitude over RF amplitude, of voltages or of currents."""
+    rf_amplitude = abs(tone(time, x_rf, f_rf, start, stop))
+    if_amplitude = abs(tone(time, x_if, f_if, start, stop))
     if rf_amplitude == 0:
         raise ValueError(f"no RF tone at {f_rf:.6g} Hz")
-    return float(db20(if_amplitude / rf_amplitude))
+    return if_amplitude / rf_amplitude
+
+
+def conversion_gain_db(time, v_rf, v_if, f_rf, f_if, start, stop):
+    return float(db20(conversion_ratio(time, v_rf, v_if, f_rf, f_if, start, stop)))
 
 
 def average_power_mw(time, v_supply, i_supply, start, stop):

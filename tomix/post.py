@@ -52,6 +52,13 @@ def two_tone(path, args):
     }
 
 
+def quad(path, args):
+    time, data = measure.read_data(path, ["irf", "iif"])
+    stop = time[-1]
+    start = stop - TWO_TONE_WINDOW
+    return {"current_gain": measure.conversion_ratio(time, data["irf"], data["iif"], RF_FREQ, IF_FREQ, start, stop)}
+
+
 def floor(path, args):
     """One tone alone: what the IM3 bins hold is numerical error."""
     time, data = measure.read_data(path, ["vif"])
@@ -93,6 +100,9 @@ def build_parser():
     bench.add_argument("--start", type=float, help="window start in s (default 50 ns before stop)")
     bench.add_argument("--stop", type=float, help="window stop in s (default end of the data)")
     bench.set_defaults(measure=two_tone)
+
+    bench = benches.add_parser("quad", parents=[common], help="current conversion of the quad")
+    bench.set_defaults(measure=quad, data="quad_conv")
 
     bench = benches.add_parser("floor", parents=[common], help="one-tone run of the two_tone bench")
     bench.set_defaults(measure=floor, data="two_tone")
