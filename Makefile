@@ -5,17 +5,27 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomix.toml
 NGSPICE := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all build tables test conversion signoff pending check review clean
+.PHONY: all build tables gds rules test conversion signoff pending check review crossings mismatch schematic clean
 
 all: check
 
 # BUILD
-# The gm/ID tables are the only generated sources. Rebuilding them must leave the committed copies unchanged.
+# The gm/ID tables are generated sources, and rebuilding them must leave the committed copies unchanged.
 tables:
 	$(PYTHON) tools/gmid.py
 
-build: tables
+build: tables gds
 	git diff --exit-code --stat -- tools/gmid
+
+# LAYOUT
+# Every drawn cell is rebuilt from its script and its schematic's sizes, along with its picture.
+DRAWN := tomix_gm tomix_quad tomix_load
+
+gds:
+	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
+
+rules: gds
+	$(PYTHON) tools/rules.py $(DRAWN:%=build/gds/%.gds)
 
 # TESTS
 test:
@@ -39,7 +49,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: build test signoff
+check: build rules test signoff
 
 # REVIEW RUNS
 include review/review.mk
