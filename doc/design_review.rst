@@ -3,9 +3,13 @@ Design review of tomix
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show. A second reading
-of the plan and the specification added case S1. The table keeps each finding with the test or
-run that now covers it. Runs named ``runs/NAME.txt`` are made by ``make review`` and hold the
-commands that produced them. All figures come from the schematic with estimated wire loads.
+of the plan and the specification added case S1. Once the first circuit had landed, the layout,
+model and corners plan was reviewed again by one reviewer with the landed benches, which added
+L1 to L5. The table keeps each finding with the test or run that now covers it. Runs named
+``runs/NAME.txt`` are made by ``make review``, ``make crossings``, ``make mismatch`` and ``make
+schematic``, and hold the commands that produced them. Review runs simulate every block from its
+schematic with estimated wire loads. The sign-off run is ``signoff run signoff/tomix.toml -v``,
+in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +26,13 @@ commands that produced them. All figures come from the schematic with estimated 
        1.2 mA follower sinks alone would exceed 2 uA.
      - serious
      - Minimum-length footers switched by EN under the follower sinks, the LO tail and their
-       mirror inputs. NMOS mirror gates and CT clamp to VSS, PMOS mirror gates to VDD, VQG falls
-       with EN. The off-device table at ff_hot gives 274 nA in all, with the gm stack at 67 nA,
-       the follower stacks at 31 nA, the LO tail at 16 nA and the CT driver at 54 nA
-       (``runs/leakage.txt``).
-     - ``power_down`` at ff_hot (row ``pd_current``), ``runs/leakage.txt``,
-       ``runs/device_leakage.txt``. The ff crossing at 1.08 V hot has not been run yet.
+       mirror inputs. NMOS mirror gates and CT clamp to VSS, PMOS mirror gates to VDD, VQG
+       clamps to VSS. The off-device table at ff_hot gives 361 nA in all, with the gm stack at
+       133 nA, the follower stacks at 31 nA, the LO tail at 16 nA and the CT driver at 54 nA
+       (``runs/leakage.txt``). The gm stack grew with the wider pair and sinks.
+     - ``power_down`` at ff_hot (row ``pd_current``, 0.36 uA in the sign-off run),
+       ``runs/leakage.txt``, ``runs/device_leakage.txt``, and ``power_down`` at the crossings
+       (``runs/crossings.txt``).
    * - R2
      - A bias node still decaying through subthreshold devices draws about C nVt / t, which a
        window too close to the EN edge would count.
@@ -40,41 +45,36 @@ commands that produced them. All figures come from the schematic with estimated 
        loses 0.5 to 1.5 dB more than first budgeted.
      - serious
      - Short-L followers, C_c = 2 pF and R_b = 8 kohm. The AC run of tomix_load with
-       tomix_ifbuf into 1 kohm and 0.5 pF gives -2.77 dB from the IF nodes to the load at tt,
-       -2.58 dB at ss_cold and -2.84 dB at ff_hot, against -3.0 dB budgeted for coupling and
+       tomix_ifbuf into 1 kohm and 0.5 pF gives -2.80 dB from the IF nodes to the load at tt,
+       -2.57 dB at ss_cold and -2.91 dB at ff_hot, against -3.0 dB budgeted for coupling and
        follower together (``runs/load_ac.txt``).
-     - ``runs/load_ac.txt`` at every corner, then ``conversion`` at every corner (row
-       ``conv_gain``).
+     - ``runs/load_ac.txt`` at every corner and crossing, then ``conversion`` at every corner
+       (row ``conv_gain``).
    * - R4
      - At the LO crossing the quad's V_GD equals I x R_L. With too much current at ff_hot the
        quad enters triode and shunts the load.
      - serious
-     - The reference holds I x R near 0.34 V over corners, and the gm mirror input now sits
-       near the sinks' V_DS so that the 1:10 ratio holds better (9.5, 8.7 and 10.4 at tt,
-       ss_cold and ff_hot). At ff_hot I x R_L is 0.374 V against V_th(quad) of 0.430 V, and
-       M1 to M4 sit 9 mV above the triode edge at the crossing (``runs/headroom.txt``). The
-       own row ``quad_margin`` holds this at every corner. The plan's 0.1 V below V_th is not
-       met (56 mV at ff_hot).
-     - ``runs/headroom.txt``, row ``quad_margin``, ``conversion`` at ff_hot. The model's
-       iip3 at ff_hot waits for the model.
+     - The reference holds I x R_L within 0.32 to 0.35 V at the three corners. The quad-gate
+       rail no longer sits at VDD (see L3), so the quad keeps 179 mV of margin at ff_hot
+       (``runs/schematic.txt``) and at least 111 mV at every crossing.
+     - Row ``quad_margin`` (50 mV), ``runs/crossings.txt``, ``runs/mismatch.txt``,
+       ``conversion`` at ff_hot. The model's iip3 at ff_hot waits for the model.
    * - R5
      - Sinks in triode at ss_cold would let the pair current follow CT instead of the mirror.
      - moderate
-     - Sinks near IC = 1 at L = 0.5 um, V_DS set by the CT replica (see S1). At ss_cold the
-       sinks sit 29 mV above their V_DSsat and the pair 88 mV (``runs/headroom.txt``). CT
-       stepped by 30 mV moves the sink current by 1.6 to 2.7 % (``runs/ct_step.txt``), which
-       misses the 1 % set in the review. The lv NMOS has gds/ID near 0.7 per volt even at
-       L = 1 um, so a longer sink does not help, and a cascode has no headroom. Open.
-     - Rows ``sink_margin`` (unmet, pending) and ``pair_margin``, ``runs/headroom.txt``,
-       ``runs/ct_step.txt``. The slow-cold crossing has not been run.
+     - Sinks near IC = 1 at L = 0.5 um, V_DS set by the CT replica (see S1 and L4). At ss_cold
+       the sinks sit 61 mV above their V_DSsat and the pair 53 mV (``runs/schematic.txt``). CT
+       stepped by 30 mV still moves the sink current by 1.7 to 2.5 % (``runs/ct_step.txt``),
+       so the 1 % set in the review is not met. The lv NMOS has gds/ID near 0.7 per volt even
+       at L = 1 um, so a longer sink does not help, and a cascode has no headroom. Open.
+     - Rows ``sink_margin`` and ``pair_margin``, ``runs/ct_step.txt``, ``runs/crossings.txt``.
    * - R6
      - CT must charge 2 x 10 pF of RF coupling and its bypass within the wake-up budget.
      - serious
-     - A class-A PMOS CT driver, 1:10 mirrors, sink gates near 1.3 pF. The driver gives
-       0.61 mA at tt and 0.47 mA at ss_cold (``runs/headroom.txt``), short of the planned
-       0.5 mA there. At ss_cold CT reaches 98 % of its final value 75 ns after EN, IB_GM 16 ns
-       and IB_SF 13 ns (``runs/wake_probe.txt``). The gain is within 1 dB of final 60 ns after
-       EN at ss_cold (row ``wake_up``).
+     - A class-A PMOS CT driver, 1:10 mirrors into 300 um2 of sink gate. The driver gives 0.66 mA at
+       tt and 0.53 mA at ss_cold (``runs/op_probe.txt``). At ss_cold CT reaches 98 % of its
+       final value 77 ns after EN, IB_GM 22 ns and IB_SF 18 ns (``runs/wake_probe.txt``). The
+       gain is within 1 dB of final 60 ns after EN at ss_cold (row ``wake_up``).
      - ``wake_up`` at every corner, ``runs/wake_probe.txt``, ``start_up``.
    * - R7
      - A beta multiplier has a zero-current solution, which a DC run could land on.
@@ -82,13 +82,13 @@ commands that produced them. All figures come from the schematic with estimated 
      - Static start-up in tomix_bias that injects while the core is below about half its
        working current, in DC too, and is cut off in power-down. A plain ``.op`` and one started
        from the zero-current node voltages land on the same sink current at every corner
-       (925, 808 and 1163 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
+       (922, 837 and 1094 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
      - ``runs/op_start.txt``. The model bench's own sink-current check waits for the model.
    * - R8
      - Once tomix_gm is drawn, a schematic-only Rdeg slip would not reach the model.
      - moderate
-     - The layout script will take Rdeg from the schematic. Neither the layout nor the model
-       exists yet.
+     - ``layout/tomix_gm.py`` takes every size, Rdeg's included, from ``circuits/tomix_gm.spice``,
+       so a slip in the schematic reaches the extraction. The model does not exist yet.
      - Not covered yet, listed as ``fault_model`` in ``signoff/pending``.
    * - R9
      - At -30 dBm per tone a loose transient prints numerical error as intermodulation.
@@ -99,9 +99,9 @@ commands that produced them. All figures come from the schematic with estimated 
    * - R10
      - Mismatch runs only at tt, while the headroom is least at ss_cold.
      - moderate
-     - Rejected in part. CI runs 8 samples at tt. A recorded 8-sample run at ss_cold comes
-       before the corners are closed.
-     - Not run yet.
+     - Rejected in part. CI runs 8 samples at tt. Eight samples at ss_cold and at ff_hot are
+       recorded outside CI on the extracted core.
+     - ``runs/mismatch.txt``.
    * - R11
      - The class-A clip point of the pair was misstated.
      - minor
@@ -112,9 +112,50 @@ commands that produced them. All figures come from the schematic with estimated 
        series leave CT to their mismatch, and 3 % moves it by about 0.1 V, which uses up the
        pair's or the sinks' margin at ss_cold.
      - serious
-     - The replica sink is an rppd (about 330 ohm) that drops 0.2 V at the replica current,
-       so the sinks' V_DS no longer rests on two current sources in series. Still open: the
-       sinks' V_DS is 157, 204 and 256 mV at ss_cold, tt and ff_hot (``runs/headroom.txt``),
-       because the ratio of IB_CT to IB_GM from the bias moves from 0.56 to 0.71 over corners
-       (same run).
-     - ``runs/headroom.txt``, ``runs/ct_step.txt``. The ss_cold mismatch run is still to do.
+     - The replica sink is an rppd of about 340 ohm, so the sinks' V_DS never rests on two
+       current sources in series. With the CT current cascoded (L4) the sinks' V_DS is 178,
+       222 and 272 mV at ss_cold, tt and ff_hot (``runs/schematic.txt``).
+     - Row ``sink_margin``, ``runs/ct_step.txt``, ``runs/mismatch.txt``.
+   * - L1
+     - The headroom rows read device probes inside tomix_gm and tomix_quad, which find nothing
+       once the cells are extracted and renumbered.
+     - serious
+     - ``benches/headroom.sp`` prints node voltages only. V_DSsat comes from lone replicas of
+       the same size outside the IP, their terminals copied from the core's nodes by
+       controlled sources, so nothing is added inside a drawn cell. A test holds the replicas'
+       sizes to the schematic. Device probes stay in review decks.
+     - Rows ``sink_margin``, ``pair_margin`` and ``quad_margin`` in the sign-off run with every
+       layout key set, ``tests/test_benches.py``.
+   * - L2
+     - Block limits of the ideal values (2/pi for the quad) fail on the schematic.
+     - serious
+     - Each block's limit is the least value with which the rest of the chain, measured on the
+       schematic, still gives -2 dB, and the highest of the three corners serves them all: G
+       of at least 6.91 mS, a quad current gain of at least 0.41, and 595 to 805 ohm for the
+       loads. The extraction gives 8.82 to 9.27 mS, 0.525 to 0.573 and 632 to 743 ohm.
+     - ``signoff/tomix_gm.toml``, ``tomix_quad.toml`` and ``tomix_load.toml``, each run on the
+       schematic before drawing and on the extraction after.
+   * - L3
+     - 8 mismatch samples at ff_hot put the quad up to 24.5 mV into triode, with 8.9 mV of margin
+       at nominal.
+     - serious
+     - VQG comes from a quad replica stacked on a copy of the CT current in an rppd, so the
+       pair's drain sits near 0.5 V and the extra supply goes to the quad. The quad is twice as
+       wide. The quad now keeps 179 mV at ff_hot and 138 to 218 mV over 8 samples there on the
+       extracted core (``runs/mismatch.txt``), and the ``quad_margin`` row is raised to 50 mV.
+     - Row ``quad_margin``, ``runs/mismatch.txt`` (8 samples at ff_hot, extracted core).
+   * - L4
+     - The sinks leave saturation at ss, 1.08 V and 85 C (-6.2 mV) and keep 29 mV at ss_cold,
+       because the CT replica's drop followed the supply and not the sinks' V_DSsat.
+     - moderate
+     - The CT current is cascoded and raised, and the pair, sinks and quad are wider, so the
+       stack fits at 1.08 V. No feedback loop was added, so there is no phase-margin row. The
+       sinks keep at least 51 mV at every corner and crossing. Over 8 samples at ss_cold they
+       keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV (``runs/mismatch.txt``), so two samples
+       fall just short of 50 mV there. The 1 % bar of the 30 mV CT step is still open (R5).
+     - Row ``sink_margin``, ``runs/crossings.txt``, ``runs/mismatch.txt``.
+   * - L5
+     - An IIP3 from the pair and the IF buffer alone reads 1.1 dB optimistic.
+     - moderate
+     - The model will fit the quad and load's third-order coefficient as well.
+     - Not covered yet, the model is listed in ``signoff/pending``.

@@ -13,59 +13,101 @@ Gilbert mixer built on a differential transconductor whose ac and dc current pat
 isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), section 2.
 
 ```
- LOP/LON --C-- lobuf (CML, rppd loads) --C--+  quad gates biased at VQG = VDD when enabled
+ LOP/LON --C-- lobuf (CML, rppd loads) --C--+  quad gates biased at VQG
                                             |
  RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
            |                                                                          1k || 0.5p load
-          term: 2x50R rppd, CT from an M5 replica over an rppd
- EN ------ bias: beta multiplier, start-up, power-down switches --> IB_GM IB_CT IB_LO IB_SF, PD, VQG
+          term: 2x50R rppd, CT from an M5 replica over an rppd, VQG one quad V_GS above about 0.5 V
+ EN ------ bias: beta multiplier, start-up, power-down switches --> IB_GM IB_CT IB_LO IB_SF, PD
 ```
+
+The headroom at 1.08 V is shared out by two replicas in tomix_term. CT is an M5 replica's V_GS
+above an rppd drop, which puts the sinks' drains 0.18 to 0.27 V above ground. VQG is a quad
+replica's V_GS above about 0.5 V, which puts the pair's drain near 0.5 V at every supply, so the
+extra supply at 1.32 V goes to the quad and not to the pair.
 
 ## Results
 
-All figures come from the schematic (kit devices with estimated wire loads), in the run
-`signoff run signoff/tomix.toml -v` of 2026-12-24 on this tree. The verdict of that run is
-SIGNOFF OPEN: every binding row on transistors is met, the rows that need the model wait for it,
-and one of the project's own headroom rows is still unmet (see `signoff/pending`).
+Every figure below comes from a transistor-level run. The extracted column has tomix_gm,
+tomix_quad and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the
+other blocks from their schematics with the top level's estimated wire loads. The extracted
+figures come from `signoff run signoff/tomix.toml -v` of 2026-12-25 on this tree and the
+schematic ones from `make schematic` (`runs/schematic.txt`). The verdict of the sign-off run is
+SIGNOFF OPEN: every row on transistors is met, and the rows that need the model wait for it (see
+`signoff/pending`).
 
-| Row | Limit | tt | ss_cold | ff_hot | Notes |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.79 | 2.75 / 2.23 | 0.59 / -0.05 |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.14 to 1.64 / 0.60 to 1.16 | | |
+| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.77 / 1.34 | | |
+| Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
+| Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
+| Power-down supply current (uA) | at most 2 | | | 0.37 / 0.36 |
+| Active power (mW) | at most 10.5 | 8.63 / 8.63 | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -65.0 / -66.1 | | |
+| Sink saturation margin (mV), own row | at least 50 | 77.7 / 77.7 | 61.3 / 61.3 | 100.1 / 100.1 |
+| Pair saturation margin (mV), own row | at least 50 | 116.8 / 117.0 | 52.6 / 52.7 | 166.2 / 166.4 |
+| Quad margin at the LO crossing (mV), own row | at least 50 | 229.1 / 230.8 | 270.8 / 272.4 | 178.6 / 180.3 |
+| IIP3, P1dB, SSB NF, model gain | | | | model not built yet |
+
+The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
+headroom rows are operating points, which the capacitance-only extraction moves only through
+the resistor strips of the drawn loads.
+
+Each drawn cell has its own configuration with one row on that block alone, loaded by its real
+neighbours. Its limit is the least value with which the rest of the chain, as measured on the
+schematic, still gives -2 dB at every corner. The figures are from `signoff run
+signoff/CELL.toml -v` of 2026-12-25, schematic figures from `signoff sim ... --schematic`.
+
+| Cell | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least -2 | 0.33 | 1.44 | -0.75 | |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 0.01 to 0.70 | | | |
-| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 | 2.87 | | | stretch -2 met |
-| Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 | 60 | 30 | 10 ns windows |
-| Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 119.9 | 122.6 | 118.2 | includes the ramp |
-| Power-down supply current (uA) | at most 2 | | | 0.27 | |
-| Active power (mW) | at most 10.5 | 8.34 | | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 | -60.2 | | | stretch |
-| Sink saturation margin (mV), own row | at least 50 | 46.6 | 29.3 | 65.5 | unmet, pending |
-| Pair saturation margin (mV), own row | at least 50 | 188.8 | 87.6 | 271.0 | |
-| Quad margin at the LO crossing (mV), own row | at least 0 | 127.1 | 222.1 | 8.9 | |
-| IIP3, P1dB, SSB NF, model gain | | | | | model not built yet |
+| tomix_gm | G at 2.4 GHz (mS), schematic / extracted | at least 6.91 | 8.87 / 8.82 | 8.92 / 8.88 | 9.31 / 9.27 |
+| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.569 / 0.550 | 0.587 / 0.573 | 0.546 / 0.525 |
+| tomix_load | differential impedance at 100 MHz (ohm), schematic / extracted | 595 to 805 | 692 / 688 | 748 / 743 | 636 / 632 |
 
-The two-tone bench was checked once outside CI (`runs/two_tone_floor.txt`). With one tone the
-IM3 bins hold -116 dBc, against -54 dBc of real IM3 at -24 dBm per tone. From -24 to -30 dBm per
-tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1 slope, and the IIP3 moves
-from 2.87 to 2.88 dBm.
+The crossings of supply, temperature and passives against transistors were run once outside
+CI (`make crossings`, `runs/crossings.txt`). Every block works there and the sinks and quad keep
+their 50 mV. The pair does not at ss, 1.08 V and 85 C (14.0 mV, and -2.3 mV with bcs passives),
+which is listed in `signoff/pending`.
 
-Wall time of each bench run in that sign-off run, with eight runs sharing the eight cores:
+Eight mismatch samples on the extracted core at ss_cold and ff_hot are in `runs/mismatch.txt`
+(`make mismatch`). At ff_hot the quad keeps 138 to 218 mV and the gain is -0.27 to 0.29 dB. At
+ss_cold the gain is 2.15 to 2.55 dB, but the sinks keep only 46.5 to 69.5 mV and the pair 47.5
+to 60.9 mV, so a sample or two falls just short of 50 mV there.
 
-| Bench | Runs | Wall time of one run |
-|---|---|---|
-| conversion | 3 corners and 8 samples | 106 to 139 s |
-| two_tone | tt | 107 s |
-| wake_up | 3 corners | 115 to 119 s |
-| power_down | ff_hot | 55 s |
-| start_up | 3 corners | 2 s |
-| headroom | 3 corners | under 1 s |
+The two-tone bench was checked once outside CI on the schematic (`runs/two_tone_floor.txt`).
+With one tone the IM3 bins hold -118 dBc, against -51.5 dBc of real IM3 at -24 dBm per tone.
+From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
+slope, and the IIP3 moves from 1.77 to 1.79 dBm.
 
-The whole sign-off run took 4 min 16 s on 8 cores.
+## Layout
+
+The transconductor, the quad and the loads are drawn by short gdstk scripts in `layout/` from
+the kit's PCells, and every device size is read from the cell's schematic. `make gds` writes
+`build/gds/CELL.gds` and the pictures below. Each cell has a ptap ring and labels its ports on
+metal with the schematic's names.
+
+| Cell | Arrangement | Area (um2) | Extracted wiring (fF) |
+|---|---|---|---|
+| tomix_gm | M5/M6 interdigitated with a dummy at each end, Rdeg centred between the source straps, M7/M8 interdigitated with M9 in the middle and dummies | 3611 | 397 |
+| tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid), dummies at the row ends | 340 | 93 |
+| tomix_load | each load in parallel strips interleaved A B A B, a dummy strip at each end, the IF shunt cmim beside | 605 | 21 |
+
+![tomix_gm](doc/tomix_gm_layout.png)
+![tomix_quad](doc/tomix_quad_layout.png)
+![tomix_load](doc/tomix_load_layout.png)
+
+`tools/rules.py` measures two of the kit's rules on each built GDS, and CI fails on a
+violation: the largest distance from N+ Activ outside NWell to a substrate tie (LU.b, 20 um) and
+the least space beside wide metal (M1.e, Mn.e, M1.f, Mn.f and TM2.bR).
 
 ## Getting started
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command
-`signoff`, which judges every bench against the specification's limits. Only its last line
-SIGNOFF PASS means signed off. On a fresh machine, these two commands do all the set-up:
+The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off
+command `signoff`, which judges every bench, layout and extraction against the specification's
+limits. Only its last line SIGNOFF PASS means signed off. On a fresh machine, these two commands
+do all the set-up:
 
 ```
 python3 -m pip install -r requirements.txt && make conversion   # typical conversion bench, prints its figures
@@ -73,8 +115,12 @@ bash .ci/run                                                     # builds, tests
 ```
 
 `.ci/run` installs what it uses and runs `make check`, the test command: it rebuilds the gm/ID
-tables and checks them against the committed ones, runs the pytest suite, runs `signoff run` on
-every configuration in `signoff/` and prints `signoff/pending`.
+tables and checks them against the committed ones, draws the three cells, measures their rules,
+runs the pytest suite, runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`.
+
+Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
+them: `make review`, `make crossings`, `make mismatch` and `make schematic` (use `-j8`).
 
 ## Ports
 
@@ -92,9 +138,11 @@ every configuration in `signoff/` and prints `signoff/pending`.
 |---|---|
 | `circuits/` | one hand-written subcircuit per block, and the top level `tomix.spice` |
 | `benches/` | ngspice testbenches for the sign-off rows |
-| `tomix/` | measurement code used by the benches (DFT bins, IIP3, wake time) |
+| `layout/` | gdstk scripts of the drawn cells and their shared kit helpers |
+| `tomix/` | measurement code used by the benches (DFT bins, IIP3, wake time, current gain) |
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `review/`, `runs/` | review decks and their recorded runs (`make review`) |
-| `doc/` | review table and design notes |
+| `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `review/`, `runs/` | review decks and their recorded runs |
+| `doc/` | review table, design notes and the layout pictures (written by `make gds`) |
 | `tests/` | pytest suite, planted faults |

@@ -16,22 +16,24 @@ near-constant I x R drop, which brings the diode close to the sinks' V_DS, and r
 1:10. A drop of 0.17 V still left the ratio at 11.0 at ff_hot, where the diode's V_GS is lowest,
 and the quad 9 mV inside triode at the LO crossing (an earlier headroom run, since overwritten).
 With 0.12 V the ratio is 9.5 at tt, 8.7 at ss_cold and 10.4 at ff_hot, and the quad sits 9 mV
-above the triode edge at ff_hot (``runs/headroom.txt``). The gain at tt fell by 0.1 dB.
+above the triode edge at ff_hot (the headroom review run of the first cut, since replaced). The gain
+at tt fell by 0.1 dB.
 
 ## The CT driver fell short at ss_cold
 
 The PMOS CT driver was first drawn at L = 0.5 um in strong inversion. At ss_cold only 0.26 V is
 left across it, so it left saturation and the CT current fell to 0.50 mA with the ideal
 stand-in bias used at that stage (a scratch run, not kept). It is now at L = 0.35 um near gm/ID 12. With the real bias it
-gives 0.47 mA at ss_cold, because IB_CT itself is low there (``runs/headroom.txt``).
+gave 0.47 mA at ss_cold, because IB_CT itself was low there (the same run). The CT current is
+now cascoded and the driver gives 0.53 mA at ss_cold (``runs/op_probe.txt``).
 
 ## The sinks had 8 mV of margin at ss_cold
 
 The CT replica was drawn at 0.65 of the pair's width while the CT to sink current ratio is
 about 0.6, so the pair ran at a higher density than its replica and took more V_GS, which came
 out of the sinks' V_DS. The replica is now 0.6 of M5 and its rppd drops 0.21 V at tt. The sinks
-sit 29 mV above V_DSsat at ss_cold (``runs/headroom.txt``), which is still short of the 50 mV
-that the own row ``sink_margin`` asks for.
+sat 29 mV above V_DSsat at ss_cold (the same run), still short of the 50 mV that the own row
+``sink_margin`` asks for. The section on the CT current below closes it.
 
 ## Conversion gain margin at the corners
 
@@ -65,3 +67,69 @@ allowed to fail.
 ngspice writes eight significant digits by default. After ``linearize`` with a step that is not
 a round number, the time column then looks non-uniform and the measurement code refuses it. The
 decks set ``numdgt=15`` before ``wrdata``.
+
+## The quad sat in triode at 1.32 V
+
+With the quad-gate rail switched to VDD, the quad's V_DS at the LO crossing is its own V_GS less
+I x R_L, whatever the supply, while the whole extra supply at 1.32 V went to the pair. At ff_hot
+the quad held 8.9 mV, and an 8-sample run there put it up to 24.5 mV into triode. We now make
+VQG in tomix_term: a copy of the CT current flows through a diode-connected quad replica into an
+rppd, so VQG sits one quad V_GS above about 0.5 V and the pair's drain lands near 0.5 V at every
+supply. The quad also grew from 32 to 64 um, which lowers its V_GS and V_DSsat. At 1.08 V the
+PMOS that feeds the rail runs out of headroom, and VQG rests about 90 mV below VDD.
+
+## The CT current followed the supply
+
+IB_CT came from an NMOS copy whose drain sits a PMOS V_SG below VDD. It moved by 14 % over 1.08 to
+1.32 V, and with it the sinks' V_DS (200 mV at 1.08 V and 256 mV at 1.32 V, ff at 85 C). At
+ss, 1.08 V and 85 C the sinks were 11 mV inside triode. The copy is now cascoded from NC and sized
+to 6.25 times NS.
+
+Three attempts led there, each run at the three corners and the crossings with a scratch probe
+deck (not kept):
+- A PTAT share in IB_CT, from 11 units of the core's diode, so that the replica's drop would rise
+  with temperature as the sinks' V_DSsat does. The drop rose too fast: at ss_cold the sinks
+  fell into triode and at ff_hot they sat 85 mV above V_DSsat.
+- The PS copy alone, cascoded. The supply dependence went, but at ss, 1.08 V and 85 C the sinks
+  held 20 mV and the pair sank below the triode edge.
+- The same, with pair, sinks and quad widened (below). This is the present circuit.
+
+## The stack did not fit at 1.08 V and 85 C
+
+At 1.08 V and 85 C, I x R_L, the quad's and the pair's V_DSsat (about 0.2 V each at the first
+sizes), the sinks' V_DSsat and three 50 mV margins add up to more than the supply. We widened the
+pair from 60 to 120 um, the sinks from 200 to 300 um (and the mirror input with them) and the
+quad from 32 to 64 um. The pair's gm grew with it, and over the whole change the schematic's
+conversion gain rose by 1.1 to 1.3 dB (`runs/schematic.txt` against the earlier sign-off run).
+The pair still misses its 50 mV at ss, 1.08 V and 85 C (14.0 mV, and -2.3 mV with bcs
+passives, `runs/crossings.txt`). VQG stops about 95 mV below VDD there, because the PMOS that
+feeds the rail leaves saturation, and a wider feed PMOS (six instead of three times the CT mirror)
+moved VQG by less than 10 mV in a scratch run. In the ss_cold mismatch run on the extracted core
+the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV (`runs/mismatch.txt`), so the
+margin at 1.08 V is thin at ss.
+
+## Output cascodes in the bias gave little
+
+Cascoding the PMOS outputs of tomix_bias moved the sink current over 1.08 to 1.32 V at ff and
+85 C by 7.3 % instead of 9.3 %. The rest comes from the core itself (3 %) and from the sinks' own
+V_DS. At 1.08 V the cascodes took enough headroom to cut the outputs by 5 %. We removed them.
+
+## Gain spread in the mismatch run
+
+The 8-sample run at tt spread the gain over 0.69 dB (0.009 to 0.695 dB). The sink current
+followed the reference, whose PTAT share came from a weak-inversion diode of 2.5 um2 and its
+4-unit copy. At gm/ID near 25 their mismatch set a sigma of 5.2 % on the PTAT current and 4.8 %
+on the sink current (scratch probe runs with 8 samples, not kept). The diode, its 8-unit partner,
+the PTAT copy and the start-up sense now use L = 1 um at four times the area. The PTAT sigma fell
+to 4.1 %, the sink current's to 3.7 %, and the gain spread to 0.50 dB (1.14 to 1.64 dB, from
+`signoff sim signoff/tomix.toml conversion --corner tt --samples 8`). Doubling the PMOS mirror of
+the core as well brought the PTAT sigma to 2.7 %, but its gate charge slowed the start-up to
+217 to 233 ns, so we left it.
+
+## The extraction cost more gain than estimated
+
+We expected the extracted core to cost 0.1 to 0.3 dB of conversion gain. The sign-off run gives
+0.79, 2.23 and -0.05 dB at tt, ss_cold and ff_hot against 1.39, 2.75 and 0.59 dB on the schematic
+(`runs/schematic.txt`), 0.5 to 0.65 dB. At tt the block rows place 0.05 dB in the transconductor
+(G from 8.87 to 8.82 mS), 0.30 dB in the quad (current gain from 0.569 to 0.550) and 0.05 dB in
+the loads. The other 0.2 dB is not split out. The ff_hot margin against -2 dB is still near 2 dB.
