@@ -81,6 +81,24 @@ With one tone the IM3 bins hold -118 dBc, against -51.5 dBc of real IM3 at -24 d
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
 slope, and the IIP3 moves from 1.77 to 1.79 dBm.
 
+`.ci/run` on a clean clone with an empty HOME took 16 min 48 s on 8 cores on 2026-12-25, with
+the same figures as above. The wall time of each configuration, and of each bench in the main
+one with up to eight runs sharing the cores, was:
+
+| Configuration or bench | Runs | Wall time |
+|---|---|---|
+| `signoff/tomix.toml`, whole | | 845 s |
+| conversion | 3 corners and 8 samples | 374 to 428 s each |
+| two_tone | tt | 391 s |
+| wake_up | 3 corners | 412 to 422 s each |
+| power_down | ff_hot | 188 s |
+| start_up, headroom | 3 corners each | under 3 s each |
+| `signoff/tomix_gm.toml`, whole | | 7 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 116 s |
+| `signoff/tomix_load.toml`, whole | | 6 s |
+
+Build, rule measurement and the pytest suite take about a minute together.
+
 ## Layout
 
 The transconductor, the quad and the loads are drawn by short gdstk scripts in `layout/` from

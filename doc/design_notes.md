@@ -133,3 +133,18 @@ We expected the extracted core to cost 0.1 to 0.3 dB of conversion gain. The sig
 (`runs/schematic.txt`), 0.5 to 0.65 dB. At tt the block rows place 0.05 dB in the transconductor
 (G from 8.87 to 8.82 mS), 0.30 dB in the quad (current gain from 0.569 to 0.550) and 0.05 dB in
 the loads. The other 0.2 dB is not split out. The ff_hot margin against -2 dB is still near 2 dB.
+
+## The wide-metal measure missed two wide lines side by side
+
+`tools/rules.py` first found the space beside a wide line with KLayout's shielded separation
+check of the metal against its own wide part, as the kit's deck writes M1.e and Mn.e. Every wide
+line is also in the metal layer, and the shielded check then hid a second wide line beside the
+first. Two 0.8 um Metal2 lines 0.23 um apart passed, and on tomix_quad the tool reported no
+neighbour where Metal2 tracks sit 0.255 um apart. The check now runs unshielded, and a test
+draws two wide lines at 0.25 and 0.23 um. We did not run the kit's deck on that case.
+
+## Two equal PCell requests crashed the device build
+
+KLayout returns one variant for two requests with equal parameters, and the device script then
+deleted it twice. A quad of ng = 2, whose half equals its dummy, stopped the build. The script
+now makes each variant once and maps every requested name to it.
