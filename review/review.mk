@@ -9,39 +9,62 @@ REVIEW_RUNS := runs/op_probe.txt runs/ct_step.txt runs/load_ac.txt runs/leakage.
 
 review: $(REVIEW_RUNS)
 
-# One review bench at the listed corners, one corner at a time (the runs share a folder).
-define review_bench
+# RECORDED BENCH RUNS
+# One target per bench and corner, build/review/SET/BENCH.CORNER.txt, each with its own run
+# folder, so make -j8 runs them side by side. SET picks the configuration and the flags, and
+# each target starts with the command that made it, so a record is its targets in order.
+# signoff sim exits non-zero where a row is missed at that corner, so the record keeps the
+# figures and the missed rows, and only a run without its figure line stops the target.
+build/review/review/%.txt: RUN_CONFIG := $(REVIEW)
+build/review/review/%.txt: RUN_FLAGS := --samples 0
+build/review/crossings/%.txt: RUN_CONFIG := $(REVIEW)
+build/review/crossings/%.txt: RUN_FLAGS := --samples 0
+build/review/mismatch/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/mismatch/%.txt: RUN_FLAGS := --samples 8
+build/review/schematic/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/schematic/%.txt: RUN_FLAGS := --schematic --samples 0
+build/review/schematic_mismatch/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/schematic_mismatch/%.txt: RUN_FLAGS := --schematic --samples 8
+
+run_bench = $(basename $(notdir $*))
+run_corner = $(subst .,,$(suffix $*))
+run_command = $(SIGNOFF) sim $(RUN_CONFIG) $(run_bench) --corner $(run_corner) $(RUN_FLAGS)
+run_heading = $(run_bench) $(run_corner)$(if $(findstring --samples 8,$(RUN_FLAGS)), mismatch):
+
+build/review/%.txt: $(CONFIG) $(REVIEW) benches/*.sp benches/*.inc review/*.sp circuits/*.spice tomix/*.py
+	@mkdir -p $(@D)
+	$(run_command) --out $(basename $@) > $@.log 2>&1 || true
+	echo '$$ $(run_command)' > $@.tmp
+	grep -E "^$(run_heading) [a-z_0-9]+=|^row .* missed" $@.log >> $@.tmp || { cat $@.log; exit 1; }
+	mv $@.tmp $@
+
+# Runs of one set, bench after bench within each corner
+set_runs = $(foreach corner,$(3),$(foreach bench,$(2),build/review/$(1)/$(bench).$(corner).txt))
+
+define collect
 	@mkdir -p runs
-	@rm -f $@.tmp
-	@for corner in $(2); do \
-		for bench in $(1); do \
-			echo "\$$ $(SIGNOFF) sim $(REVIEW) $$bench --corner $$corner --samples 0" >> $@.tmp; \
-			$(SIGNOFF) sim $(REVIEW) $$bench --corner $$corner --samples 0 > $@.log 2>&1 || { cat $@.log; exit 1; }; \
-			grep "^$$bench $$corner:" $@.log >> $@.tmp || { cat $@.log; exit 1; }; \
-		done; \
-	done
-	@rm -f $@.log
-	@mv $@.tmp $@
+	cat $^ > $@
 	@cat $@
 endef
 
-runs/op_probe.txt: $(REVIEW) review/op_probe.sp benches/enabled.inc circuits/*.spice
-	$(call review_bench,op_probe,$(ALL_CORNERS))
+# REVIEW DECKS
+runs/op_probe.txt: $(call set_runs,review,op_probe,$(ALL_CORNERS))
+	$(collect)
 
-runs/ct_step.txt: $(REVIEW) review/ct_step.sp circuits/*.spice
-	$(call review_bench,ct_step,$(ALL_CORNERS))
+runs/ct_step.txt: $(call set_runs,review,ct_step,$(ALL_CORNERS))
+	$(collect)
 
-runs/load_ac.txt: $(REVIEW) review/load_ac.sp circuits/*.spice
-	$(call review_bench,load_ac,$(ALL_CORNERS))
+runs/load_ac.txt: $(call set_runs,review,load_ac,$(ALL_CORNERS))
+	$(collect)
 
-runs/leakage.txt: $(REVIEW) review/leakage.sp circuits/*.spice
-	$(call review_bench,leakage,ff_hot)
+runs/leakage.txt: $(call set_runs,review,leakage,ff_hot)
+	$(collect)
 
-runs/op_start.txt: $(REVIEW) review/op_start.sp review/op_nodeset.sp benches/enabled.inc circuits/*.spice
-	$(call review_bench,op_start op_nodeset,$(ALL_CORNERS))
+runs/op_start.txt: $(call set_runs,review,op_start op_nodeset,$(ALL_CORNERS))
+	$(collect)
 
-runs/wake_probe.txt: $(REVIEW) review/wake_probe.sp benches/drive.inc benches/lo_load.inc circuits/*.spice
-	$(call review_bench,wake_probe,ss_cold)
+runs/wake_probe.txt: $(call set_runs,review,wake_probe,ss_cold)
+	$(collect)
 
 runs/device_leakage.txt: tools/gmid.py
 	@mkdir -p runs
@@ -72,48 +95,6 @@ runs/two_tone_floor.txt: benches/two_tone.sp benches/lo_load.inc circuits/*.spic
 	@mv $@.tmp $@
 	@cat $@
 
-# RECORDED BENCH RUNS
-# One target per bench and corner, build/review/SET/BENCH.CORNER.txt, each with its own run
-# folder, so make -j8 runs them side by side. SET picks the configuration and the flags.
-# signoff sim exits non-zero where a row is missed at that corner, so the record keeps the
-# figures and the missed rows, and only a run without its figure line stops the target.
-build/review/crossings/%.txt: RUN_CONFIG := $(REVIEW)
-build/review/crossings/%.txt: RUN_FLAGS := --samples 0
-build/review/mismatch/%.txt: RUN_CONFIG := $(CONFIG)
-build/review/mismatch/%.txt: RUN_FLAGS := --samples 8
-build/review/schematic/%.txt: RUN_CONFIG := $(CONFIG)
-build/review/schematic/%.txt: RUN_FLAGS := --schematic --samples 0
-build/review/schematic_mismatch/%.txt: RUN_CONFIG := $(CONFIG)
-build/review/schematic_mismatch/%.txt: RUN_FLAGS := --schematic --samples 8
-
-run_bench = $(basename $(notdir $*))
-run_corner = $(subst .,,$(suffix $*))
-run_heading = $(run_bench) $(run_corner)$(if $(findstring --samples 8,$(RUN_FLAGS)), mismatch):
-
-build/review/%.txt: $(CONFIG) $(REVIEW) benches/*.sp benches/*.inc review/*.sp circuits/*.spice tomix/*.py
-	@mkdir -p $(@D)
-	$(SIGNOFF) sim $(RUN_CONFIG) $(run_bench) --corner $(run_corner) $(RUN_FLAGS) --out $(basename $@) > $@.log 2>&1 || true
-	grep -E "^$(run_heading) [a-z_0-9]+=|^row .* missed" $@.log > $@ || { cat $@.log; exit 1; }
-
-# Each record starts every run with the command that made it.
-define collect
-	@mkdir -p runs
-	@rm -f $@.tmp
-	@for run in $^; do \
-		set=$$(basename $$(dirname $$run)); name=$$(basename $$run .txt); \
-		case $$set in \
-			crossings) flags="$(REVIEW) $${name%%.*} --corner $${name#*.} --samples 0";; \
-			mismatch) flags="$(CONFIG) $${name%%.*} --corner $${name#*.} --samples 8";; \
-			schematic) flags="$(CONFIG) $${name%%.*} --corner $${name#*.} --schematic --samples 0";; \
-			schematic_mismatch) flags="$(CONFIG) $${name%%.*} --corner $${name#*.} --schematic --samples 8";; \
-		esac; \
-		echo "\$$ $(SIGNOFF) sim $$flags" >> $@.tmp; \
-		cat $$run >> $@.tmp; \
-	done
-	@mv $@.tmp $@
-	@cat $@
-endef
-
 # CROSSINGS
 # Each block's shortest bench once at every crossing, as corners of the review configuration,
 # with the whole-chain conversion beside them.
@@ -122,7 +103,7 @@ CROSSING_BENCHES := start_up headroom gm_g quad_conv load_z load_ac power_down c
 
 crossings: runs/crossings.txt
 
-runs/crossings.txt: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/review/crossings/$(bench).$(corner).txt))
+runs/crossings.txt: $(call set_runs,crossings,$(CROSSING_BENCHES),$(CROSSINGS))
 	$(collect)
 
 # MISMATCH
@@ -130,7 +111,7 @@ runs/crossings.txt: $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BEN
 # the sign-off configuration, so the drawn cells are their extraction.
 mismatch: runs/mismatch.txt
 
-runs/mismatch.txt: $(foreach corner,ss_cold ff_hot,$(foreach bench,conversion headroom,build/review/mismatch/$(bench).$(corner).txt))
+runs/mismatch.txt: $(call set_runs,mismatch,conversion headroom,ss_cold ff_hot)
 	$(collect)
 
 # SCHEMATIC FIGURES
@@ -138,7 +119,7 @@ runs/mismatch.txt: $(foreach corner,ss_cold ff_hot,$(foreach bench,conversion he
 # table beside the extracted core.
 schematic: runs/schematic.txt
 
-runs/schematic.txt: $(foreach corner,tt ss_cold ff_hot,$(foreach bench,conversion wake_up start_up headroom,build/review/schematic/$(bench).$(corner).txt)) \
+runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headroom,$(ALL_CORNERS)) \
 		build/review/schematic/two_tone.tt.txt build/review/schematic/power_down.ff_hot.txt \
 		build/review/schematic_mismatch/conversion.tt.txt
 	$(collect)
