@@ -25,13 +25,17 @@ build/review/schematic/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/schematic/%.txt: RUN_FLAGS := --schematic --samples 0
 build/review/schematic_mismatch/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/schematic_mismatch/%.txt: RUN_FLAGS := --schematic --samples 8
+build/review/model/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/model/%.txt: RUN_FLAGS := --samples 0
+build/review/extracted/%.txt: RUN_CONFIG := review/extracted.toml
+build/review/extracted/%.txt: RUN_FLAGS := --samples 0
 
 run_bench = $(basename $(notdir $*))
 run_corner = $(subst .,,$(suffix $*))
 run_command = $(SIGNOFF) sim $(RUN_CONFIG) $(run_bench) --corner $(run_corner) $(RUN_FLAGS)
 run_heading = $(run_bench) $(run_corner)$(if $(findstring --samples 8,$(RUN_FLAGS)), mismatch):
 
-build/review/%.txt: $(CONFIG) $(REVIEW) benches/*.sp benches/*.inc review/*.sp circuits/*.spice tomix/*.py
+build/review/%.txt: $(CONFIG) review/*.toml benches/*.sp benches/*.inc review/*.sp model/* circuits/*.spice tomix/*.py
 	@mkdir -p $(@D)
 	$(run_command) --out $(basename $@) > $@.log 2>&1 || true
 	echo '$$ $(run_command)' > $@.tmp
@@ -123,3 +127,50 @@ runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headro
 		build/review/schematic/two_tone.tt.txt build/review/schematic/power_down.ff_hot.txt \
 		build/review/schematic_mismatch/conversion.tt.txt
 	$(collect)
+
+# MODEL AGAINST THE TRANSISTORS
+# The model bench beside the two-tone and a stepped power sweep of the extracted core, at the
+# three corners. Each record ends with the comparison and the tolerance it is held to.
+MODEL_TOLERANCE_DB := 1.0
+
+model-records: runs/model_iip3.txt runs/model_p1db.txt
+
+runs/model_iip3.txt: $(call set_runs,model,model two_tone,$(ALL_CORNERS))
+	$(collect)
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.iip3_dbm two_tone.iip3_dbm $@ | tee -a $@
+
+runs/model_p1db.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_runs,extracted,compression,$(ALL_CORNERS))
+	$(collect)
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.p1db_dbm compression.p1db_dbm $@ | tee -a $@
+
+# MODEL SWEEPS
+# From the model bench at tt, and over temperature and supply at the typical process.
+model_run = build/review/model/model.tt/spec/model/tt
+TEMPERATURES := -40,-10,27,55,85
+SUPPLIES := 1.08,1.2,1.32
+
+sweeps: runs/blocker.txt runs/dynamic_range.txt runs/temperature.txt
+
+runs/blocker.txt: build/review/model/model.tt.txt
+	@mkdir -p runs
+	echo '$$ $(PYTHON) -m tomix.sweeps blocker $(model_run) $@ doc/blocker.png' > $@.tmp
+	$(PYTHON) -m tomix.sweeps blocker $(model_run) $@.sweep doc/blocker.png
+	cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@
+
+runs/dynamic_range.txt: build/review/model/model.tt.txt
+	@mkdir -p runs
+	echo '$$ $(PYTHON) -m tomix.sweeps range $(model_run) $@ doc/dynamic_range.png' > $@.tmp
+	$(PYTHON) -m tomix.sweeps range $(model_run) $@.sweep doc/dynamic_range.png
+	cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@
+
+# The headroom bench runs over the same grid, since the margins are least at low supply and heat.
+temperature_command = $(SIGNOFF) sim $(CONFIG) model headroom --corner tt --at temp=$(TEMPERATURES) --at vdd=$(SUPPLIES) --samples 0
+
+runs/temperature.txt: $(CONFIG) model/* benches/headroom.sp circuits/*.spice tomix/*.py
+	@mkdir -p runs
+	$(temperature_command) --out build/review/temperature > build/review/temperature.log 2>&1 || true
+	echo '$$ $(temperature_command)' > $@.tmp
+	grep -E "^(model|headroom) tt temp=|^row .* missed" build/review/temperature.log >> $@.tmp || { tail build/review/temperature.log; exit 1; }
+	echo '$$ $(PYTHON) -m tomix.sweeps temperature $@ doc/temperature.png build/review/temperature/spec/model/tt_*' >> $@.tmp
+	$(PYTHON) -m tomix.sweeps temperature $@.sweep doc/temperature.png build/review/temperature/spec/model/tt_*; \
+		status=$$?; cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@ && exit $$status

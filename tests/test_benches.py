@@ -36,3 +36,28 @@ def test_headroom_replicas_match_the_schematic():
         assert replicas[name]["model"] == original["model"], f"{name} is not a {original['model']}"
         for key in ("w", "l", "ng"):
             assert replicas[name][key] == pytest.approx(original[key]), f"{name} {key} differs from {cell} {device}"
+
+
+# MODEL DECKS
+# model/core.inc builds the mixer from its blocks, with ammeters between them, and must connect
+# them as the top level does, wire loads included.
+
+def instances(text):
+    lines = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            lines[words[0].lower()] = [word.lower() for word in words[1:]]
+    return lines
+
+
+def test_model_core_connects_the_blocks_as_the_top_level():
+    top = (ROOT / "circuits" / "tomix.spice").read_text()
+    top = top[top.index(".subckt tomix "):top.index(".ends tomix")]
+    core = instances((ROOT / "model" / "core.inc").read_text())
+    # the 0 V ammeters split these nets in the core
+    joined = {"dpg": "dp", "dng": "dn", "ifqp": "ifxp", "ifqn": "ifxn", "0": "vss"}
+    expected = instances(top)
+    assert sorted(core) == sorted(expected)
+    for name, words in expected.items():
+        assert [joined.get(word, word) for word in core[name]] == words, name

@@ -179,3 +179,22 @@ def test_wake_time_rejects_short_record_and_silent_output():
     time, v_en, v_if = wake_signals([0.0] * 8, tail=0.0)
     with pytest.raises(ValueError, match="zero"):
         measure.wake_time_ns(time, v_en, v_if, 100e6, 1.2)
+
+
+# COMPRESSION
+
+def test_compression_point_interpolates_between_steps():
+    steps = [(-20, 1.0), (-10, 0.8), (-8, 0.3), (-6, -0.5)]
+    figures = measure.compression_point(steps)
+    assert figures["p1db_dbm"] == pytest.approx(-7.25)
+    assert figures["gain_8_db"] == pytest.approx(0.3)
+
+
+def test_compression_point_needs_a_1_db_drop():
+    with pytest.raises(ValueError, match="never falls"):
+        measure.compression_point([(-20, 1.0), (-10, 0.5)])
+
+
+def test_compression_point_needs_rising_steps():
+    with pytest.raises(ValueError, match="do not rise"):
+        measure.compression_point([(-10, 1.0), (-20, -1.0)])

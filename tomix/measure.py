@@ -1,4 +1,5 @@
 import math
+import sys
 
 import numpy as np
 
@@ -9,7 +10,8 @@ PERIOD_TOLERANCE = 1e-3  # of a period
 
 # DATA FILES
 
-def read_data(path, names):
+def read_columns(path, names):
+    """Named columns of a table whose first line holds the names, as {name: array}."""
     try:
         with open(path) as file:
             lines = file.read().splitlines()
@@ -17,8 +19,6 @@ def read_data(path, names):
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
 
     header = lines[0].split() if lines else []
-    if not header or header[0] != "time":
-        raise ValueError(f"{path}: the first line must name the columns, starting with time")
     missing = [name for name in names if name not in header]
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)} (columns are {' '.join(header)})")
@@ -40,12 +40,30 @@ def read_data(path, names):
     data = np.array(rows)
     if not np.isfinite(data).all():
         raise ValueError(f"{path}: the data holds a value that is not finite")
-    time = data[:, 0]
+    return {name: data[:, header.index(name)] for name in dict.fromkeys([header[0], *names])}
+
+
+def read_data(path, names):
+    columns = read_columns(path, names)
+    if next(iter(columns)) != "time":
+        raise ValueError(f"{path}: the first line must name the columns, starting with time")
+    time = columns.pop("time")
     try:
         time_step(time)
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
-    return time, {name: data[:, header.index(name)] for name in names}
+    return time, {name: columns[name] for name in names}
+
+
+def print_figures(figures, program):
+    """Print 'name = value' lines, or say which figure is not finite and return 1."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def time_step(time):
@@ -132,6 +150,24 @@ def iip3_dbm(p_in_dbm, *, fund_100, im3_120, fund_80, im3_60):
     high_side = p_in_dbm + db20(fund_100 / im3_120) / 2
     low_side = p_in_dbm + db20(fund_80 / im3_60) / 2
     return float(min(high_side, low_side))
+
+
+def compression_point(steps):
+    """From (input dBm, gain dB) steps in rising order, the input at which the gain has fallen
+    1 dB below the first step's, interpolated between the steps either side."""
+    if len(steps) < 2:
+        raise ValueError(f"{len(steps)} input steps, at least 2 are needed")
+    levels = [pin for pin, _ in steps]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ValueError("the input steps do not rise")
+    reference = steps[0][1]
+    figures = {f"gain_{abs(round(pin))}_db": gain for pin, gain in steps}
+    for (pin_a, gain_a), (pin_b, gain_b) in zip(steps, steps[1:]):
+        drop_a, drop_b = gain_a - reference, gain_b - reference
+        if drop_a > -1 >= drop_b:
+            figures["p1db_dbm"] = pin_a + (pin_b - pin_a) * (-1 - drop_a) / (drop_b - drop_a)
+            return figures
+    raise ValueError(f"the gain never falls 1 dB below {reference:.3f} dB up to {levels[-1]:.1f} dBm")
 
 
 # WAKE-UP

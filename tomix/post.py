@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +14,7 @@ IM3_LOW_FREQ = 60e6
 IF_LOAD_OHM = 1000.0
 TWO_TONE_WINDOW = 50e-9
 WAKE_WINDOW_NS = 10
+WINDOW = 10e-9  # of each compression step, whole periods of RF, LO and IF
 
 
 # BENCHES
@@ -70,6 +70,21 @@ def floor(path, args):
     return {"fund_dbm": measure.dbm(fund, IF_LOAD_OHM), "floor_dbc": measure.db20(residue / fund)}
 
 
+def compression(path, args):
+    """Gain at each input step against the first, and the input at which it falls by 1 dB."""
+    time, data = measure.read_data(path, ["vsrc", "vrf", "vif"])
+    steps = []
+    start = args.settle - WINDOW
+    while start + WINDOW <= time[-1] + 1e-12:
+        window = (start, start + WINDOW)
+        source = abs(measure.tone(time, data["vsrc"], RF_FREQ, *window))
+        pin = measure.dbm(source / 2, 100.0)  # open-circuit 2V into a matched 100 ohm gives V
+        gain = measure.conversion_gain_db(time, data["vrf"], data["vif"], RF_FREQ, IF_FREQ, *window)
+        steps.append((pin, gain))
+        start += args.step
+    return measure.compression_point(steps)
+
+
 def wake_up(path, args):
     time, data = measure.read_data(path, ["ven", "vif", "vdd"])
     wake = measure.wake_time_ns(time, data["ven"], data["vif"], IF_FREQ, data["vdd"],
@@ -107,6 +122,11 @@ def build_parser():
     bench = benches.add_parser("floor", parents=[common], help="one-tone run of the two_tone bench")
     bench.set_defaults(measure=floor, data="two_tone")
 
+    bench = benches.add_parser("compression", parents=[common], help="stepped input power")
+    bench.add_argument("--settle", type=float, default=30e-9, help="end of the first step in s")
+    bench.add_argument("--step", type=float, default=15e-9, help="length of each later step in s")
+    bench.set_defaults(measure=compression)
+
     bench = benches.add_parser("wake_up", parents=[common])
     bench.set_defaults(measure=wake_up)
     return parser
@@ -122,16 +142,10 @@ def main(argv=None):
     path = Path(folder) / f"{getattr(args, 'data', args.bench)}.data"
     try:
         figures = args.measure(path, args)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not finite")
     except ValueError as error:
         print(f"tomix.post: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(figures, "tomix.post")
 
 
 if __name__ == "__main__":
