@@ -58,7 +58,7 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        rail no longer sits at VDD (see L3), so the quad keeps 179 mV of margin at ff_hot
        (``runs/schematic.txt``) and at least 111 mV at every crossing.
      - Row ``quad_margin`` (50 mV), ``runs/crossings.txt``, ``runs/mismatch.txt``,
-       ``conversion`` at ff_hot. The model's iip3 at ff_hot waits for the model.
+       ``conversion`` at ff_hot, row ``iip3`` of the model at ff_hot (+3.06 dBm).
    * - R5
      - Sinks in triode at ss_cold would let the pair current follow CT instead of the mirror.
      - moderate
@@ -83,13 +83,16 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        working current, in DC too, and is cut off in power-down. A plain ``.op`` and one started
        from the zero-current node voltages land on the same sink current at every corner
        (922, 837 and 1094 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
-     - ``runs/op_start.txt``. The model bench's own sink-current check waits for the model.
+     - ``runs/op_start.txt``, and the model bench, which prints the sink current of every
+       block run and stops when it lies more than 30 % from 1 mA.
    * - R8
      - Once tomix_gm is drawn, a schematic-only Rdeg slip would not reach the model.
      - moderate
      - ``layout/tomix_gm.py`` takes every size, Rdeg's included, from ``circuits/tomix_gm.spice``,
-       so a slip in the schematic reaches the extraction. The model does not exist yet.
-     - Not covered yet, listed as ``fault_model`` in ``signoff/pending``.
+       so a slip in the schematic reaches the extraction that the model simulates. A slip of
+       M9's width halves the sink current, and the model bench stops on it.
+     - The [[fault]] ``tests/faults/gm_mirror_width.patch`` (fails ``spec:p1db``), with
+       ``build = "make gds"``.
    * - R9
      - At -30 dBm per tone a loose transient prints numerical error as intermodulation.
      - moderate
@@ -105,8 +108,10 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
    * - R11
      - The class-A clip point of the pair was misstated.
      - minor
-     - Corrected in the plan, clip near -5.9 dBm.
-     - The model's p1db, not built yet.
+     - Corrected in the plan, clip near -5.9 dBm. The model clips the transconductor at twice
+       the sink current, and its P1dB is -8.81 to -6.50 dBm, 0.12 to 0.16 dB below a power sweep
+       of the transistors.
+     - Row ``p1db`` of the model, ``runs/model_p1db.txt``.
    * - S1
      - CT was planned as V_GS of an M5 replica over a replica sink. Two current sources in
        series leave CT to their mismatch, and 3 % moves it by about 0.1 V, which uses up the
@@ -157,5 +162,6 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
    * - L5
      - An IIP3 from the pair and the IF buffer alone reads 1.1 dB optimistic.
      - moderate
-     - The model will fit the quad and load's third-order coefficient as well.
-     - Not covered yet, the model is listed in ``signoff/pending``.
+     - The model fits the quad's and the IF path's third-order terms from their own runs. Its
+       IIP3 is 0.43 to 0.75 dB above the two-tone at the three corners, within the stated 1 dB.
+     - Row ``iip3`` of the model, ``runs/model_iip3.txt``.

@@ -28,19 +28,24 @@ extra supply at 1.32 V goes to the quad and not to the pair.
 
 ## Results
 
-Every figure below comes from a transistor-level run. The extracted column has tomix_gm,
-tomix_quad and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the
-other blocks from their schematics with the top level's estimated wire loads. The extracted
-figures come from `signoff run signoff/tomix.toml -v` of 2026-12-25 on this tree and the
-schematic ones from `make schematic` (`runs/schematic.txt`). The verdict of the sign-off run is
-SIGNOFF OPEN: every row on transistors is met, and the rows that need the model wait for it (see
-`signoff/pending`).
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, electrical table and
+curves. The table below is kept in step with it. The extracted column has tomix_gm, tomix_quad
+and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the other
+blocks from their schematics with the top level's estimated wire loads. The model is fitted at
+each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
+figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
+this tree (`runs/release.txt`), and the schematic ones from `make schematic`
+(`runs/schematic.txt`).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.79 | 2.75 / 2.23 | 0.59 / -0.05 |
 | Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.14 to 1.64 / 0.60 to 1.16 | | |
 | IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.77 / 1.34 | | |
+| IIP3, model (dBm) | at least -6 | 1.92 | 0.83 | 3.06 |
+| Input P1dB, model (dBm) | at least -17 | -7.65 | -8.81 | -6.50 |
+| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.3 | 17.3 |
+| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.19 | 0.24 |
 | Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
 | Power-down supply current (uA) | at most 2 | | | 0.37 / 0.36 |
@@ -49,7 +54,10 @@ SIGNOFF OPEN: every row on transistors is met, and the rows that need the model 
 | Sink saturation margin (mV), own row | at least 50 | 77.7 / 77.7 | 61.3 / 61.3 | 100.1 / 100.1 |
 | Pair saturation margin (mV), own row | at least 50 | 116.8 / 117.0 | 52.6 / 52.7 | 166.2 / 166.4 |
 | Quad margin at the LO crossing (mV), own row | at least 50 | 229.1 / 230.8 | 270.8 / 272.4 | 178.6 / 180.3 |
-| IIP3, P1dB, SSB NF, model gain | | | | model not built yet |
+
+The model is held against the transistors outside CI (`make model-records`): its IIP3 is 0.43 to
+0.75 dB above the two-tone at the three corners (`runs/model_iip3.txt`) and its P1dB 0.12 to
+0.16 dB below a stepped power sweep (`runs/model_p1db.txt`), both within the stated 1 dB.
 
 The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
 headroom rows are operating points, which the capacitance-only extraction moves only through
@@ -138,7 +146,9 @@ runs the pytest suite, runs `signoff run` on every configuration in `signoff/` a
 `signoff/pending`.
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
-them: `make review`, `make crossings`, `make mismatch` and `make schematic` (use `-j8`).
+them: `make review`, `make crossings`, `make mismatch`, `make schematic`, `make model-records`
+(the model beside the transistors) and `make sweeps` (blockers, dynamic range, temperature and
+supply, with their plots in `doc/`). Use `-j8`.
 
 ## Ports
 
@@ -157,10 +167,11 @@ them: `make review`, `make crossings`, `make mismatch` and `make schematic` (use
 | `circuits/` | one hand-written subcircuit per block, and the top level `tomix.spice` |
 | `benches/` | ngspice testbenches for the sign-off rows |
 | `layout/` | gdstk scripts of the drawn cells and their shared kit helpers |
-| `tomix/` | measurement code used by the benches (DFT bins, IIP3, wake time, current gain) |
+| `tomix/` | measurement code used by the benches (DFT bins, IIP3, wake time, current gain), the model (`model.py`, `fit.py`) and its sweeps |
+| `model/` | the model's block decks |
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
 | `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `review/`, `runs/` | review decks and their recorded runs |
-| `doc/` | review table, design notes and the layout pictures (written by `make gds`) |
+| `doc/` | datasheet, model equations, review table, design notes, the layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
 | `tests/` | pytest suite, planted faults |

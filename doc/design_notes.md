@@ -148,3 +148,64 @@ draws two wide lines at 0.25 and 0.23 um. We did not run the kit's deck on that 
 KLayout returns one variant for two requests with equal parameters, and the device script then
 deleted it twice. A quad of ng = 2, whose half equals its dummy, stopped the build. The script
 now makes each variant once and maps every requested name to it.
+
+## The IF path read 27 % low at the crossing
+
+The first IF path deck of the model took Z_IF as the IF voltage over the injected current, with
+the quad held at its LO crossing. It read 174 ohm at tt, and the model's conversion gain came out
+2.5 dB below the whole-chain run of the same bench. At the crossing all four switches conduct,
+and their output conductance shunts the loads, while a switching quad leaves one conducting
+device on each side as a cascode. The deck now divides by the current that the load and
+followers receive, the injected current less what the quad draws through its ammeters, and
+reads 239 ohm at tt. The quad's own current at its drains is in the quad run.
+
+## The quad run stopped short of compression at ff_hot
+
+The quad run first drove fixed RF currents of up to 0.75 mA per side. At ff_hot the sinks carry
+1.09 mA and the transconductor's output at the 1 dB point was 1.68 mA differential, beyond the
+1.57 mA that the quad had seen, so the P1dB search stopped with an error. Steps of up to 97 % of the sink current still fell
+short at ss_cold, because the pair's drain capacitance takes about 13 % of the injected current.
+The steps are now 5, 40, 75 and 110 % of the sink current of that corner, set after the
+operating point, and the search shortens its step near the end of a fitted range. The quad's
+current stays positive at the top step.
+
+## The describing-function fit was too strict for a compressed follower
+
+With the IF followers' sinks cut to a tenth in a scratch copy, the IF path's gain fell from 166
+to 121 ohm over the four steps, and a fit of a1, a3 and a5 missed one step by 0.2 %. The bench
+then stopped instead of printing a figure. The describing-function fits now allow 1 % of the gain
+(0.09 dB). The transconductor's dc fit keeps 0.1 % of full scale.
+
+## Rdeg sets less of IIP3 than planned
+
+We looked for a slip in a circuit that would take a model figure past its limit. In scratch
+runs of the model decks on patched copies, not kept, a tenfold wider Rdeg (about 4.5 ohm) moved
+the model's IIP3 at tt from +1.9 to -1.4 dBm only, and the followers at a tenth of their current
+gave -2.1 dBm and a P1dB of -11.4 dBm. The load resistors at 640 ohm, the quad-gate rail moved
+either way and the quad at a tenth of its width did not reach -6 dBm either. The pair runs at
+gm/ID near 15, so 2/gm is about 145 ohm against Rdeg's 45 ohm, and the pair's moderate inversion
+sets most of the third-order term. The margins are 7 to 9 dB on IIP3 and 9 to 10 dB on P1dB.
+
+The class-A clip follows the sink current, and the model's operating-point check stops the
+bench when the sinks are more than 30 % from 1 mA. The model fault is therefore a mirror-input
+slip in tomix_gm (M9 at 60 instead of 30 um), which leaves the sinks at 378 uA at tt. The model
+bench stops on its first operating point, so p1db, iip3, nf_ssb and model_gain have no figure.
+
+## The model against the transistors
+
+`make model-records` runs the model bench beside the two-tone and a stepped power sweep of the
+extracted core at the three corners (`runs/model_iip3.txt`, `runs/model_p1db.txt`), each held to
+1 dB. Both are within it.
+
+- Conversion gain. The model reads 0.19 to 0.26 dB above the whole-chain run. The chain run's
+  ammeters place all of it in the transconductor: G is 8.77 mS at tt in the model's ac run and
+  8.51 mS inside the switching mixer, while the quad's current gain and the IF path agree within
+  0.2 %. The ac run holds the quad at its crossing, where two half-current switches on each side
+  give DP its lowest impedance, so less of the pair's current goes into the drain capacitance
+  than when one switch carries it all.
+- IIP3. The model is 0.43 to 0.75 dB above the two-tone (+1.92 against +1.34 dBm at tt). Its
+  transconductor is fitted from a dc sweep, which leaves out the pair's nonlinear capacitances and
+  the swing of DP at twice the LO rate, and it overstates G by 0.27 dB, which weights the quad's
+  and the IF path's third-order terms a little low.
+- P1dB. The model is 0.12 to 0.16 dB below the power sweep (-7.65 against -7.49 dBm at tt). The
+  sweep's reference step at -20 dBm is already 0.04 to 0.06 dB compressed.

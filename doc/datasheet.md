@@ -1,0 +1,112 @@
+# tomix datasheet
+
+tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.6 mW, and reaches its final gain within 60 ns of EN rising.
+
+Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared tail: the two sources are joined only by Rdeg, and each source has its own NMOS sink of about 1 mA, so the bias current and the headroom do not depend on Rdeg. The topology follows "A low-power down-conversion Gilbert mixer built on a differential transconductor whose ac and dc current paths are isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), section 2.
+
+## Block diagram
+
+```
+ LOP/LON --C-- lobuf (CML, rppd loads) --C--+  quad gates biased at VQG
+                                            |
+ RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
+           |
+          term: 2x50R rppd, centre tap CT, quad-gate rail VQG
+ EN ------ bias: beta multiplier, start-up, power-down switches
+```
+
+The transconductor, the quad and the loads are drawn. The bias, termination, LO buffer and IF followers are simulated from their schematics with the top level's estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V |
+| VSS | supply | ground, and the substrate of every drawn cell |
+| EN | input | enable, 1.2 V CMOS, high to run, low for power-down |
+| RFP, RFN | input | RF, 100 ohm differential, biased on chip at the centre tap; ac coupling is needed (10 pF per side in every testbench) |
+| LOP, LON | input | LO, ac-coupled on chip, 0 dBm from 50 ohm per side |
+| IFP, IFN | output | IF, source followers, for 1 kohm in parallel with 0.5 pF differential |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| RF frequency | | 2.4 | | GHz |
+| LO frequency, LO above RF | | 2.5 | | GHz |
+| LO power, 50 ohm per side | | 0 | | dBm |
+| IF frequency | | 100 | | MHz |
+| IF load, differential | | 1 kohm, 0.5 pF | | |
+
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors).
+
+## Electrical characteristics
+
+Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
+
+- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release sign-off run `signoff run signoff/tomix.toml --release` of 2026-12-25 (`runs/release.txt`);
+- model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
+- schematic: every block from its schematic (`runs/schematic.txt`).
+
+| Parameter | Limit | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Voltage conversion gain, input pins to IF load | at least -2 | -0.05 | 0.79 | 2.23 | dB | extracted |
+| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.60 | | 1.16 | dB | extracted |
+| IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.34 | | dBm | extracted, tt only |
+| IIP3 | at least -6 | 0.83 | 1.92 | 3.06 | dBm | model |
+| Input P1dB | at least -17 | -8.81 | -7.65 | -6.50 | dBm | model |
+| SSB noise figure, estimate from block .noise | at most 22 | 14.3 | 16.0 | 17.3 | dB | model |
+| Model gain against the whole-chain transient | at most 0.5 | 0.19 | 0.26 | 0.26 | dB | model and extracted |
+| Wake-up, EN to gain within 1 dB of final | at most 200 | 40 | 40 | 60 | ns | extracted |
+| Reference start-up, EN step and supply ramp | at most 200 | 119.5 | 123.5 | 126.5 | ns | schematic (tomix_bias is not drawn) |
+| Power-down supply current | at most 2 | | | 0.36 | uA | extracted, ff_hot only |
+| Active power | at most 10.5 | | 8.63 | | mW | extracted, tt only |
+| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -66.1 | | dBm | extracted, tt |
+| LO feedthrough, sinks' 3-sigma imbalance | | | -60.7 | -59.0 | dBm | model |
+
+The IIP3 and P1dB of the model are held against the transistors in `runs/model_iip3.txt` and `runs/model_p1db.txt` (`make model-records`), with a stated tolerance of 1 dB:
+
+| Corner | IIP3, model | IIP3, two-tone | P1dB, model | P1dB, power sweep |
+|---|---|---|---|---|
+| tt | 1.92 | 1.34 | -7.65 | -7.49 |
+| ss_cold | 0.83 | 0.08 | -8.81 | -8.65 |
+| ff_hot | 3.06 | 2.62 | -6.50 | -6.39 |
+
+The model's IIP3 is 0.4 to 0.75 dB optimistic, and its gain 0.2 to 0.26 dB, for the reasons given in the design notes under The model against the transistors.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the model folds the transconductor's `.noise` at both sidebands of the first, third and fifth LO harmonics with square-wave weights, and counts the quad's noise at its crossing for the share of the LO period that it spends there.
+
+## Curves
+
+Gain and IM3 against input power, model at tt (`runs/dynamic_range.txt`). Over 1 MHz the noise floor is -98.0 dBm at the input, so the dynamic range to P1dB is 90.3 dB and the spurious-free range 66.6 dB.
+
+![gain and IM3 against input power](dynamic_range.png)
+
+Gain, IIP3 and SSB noise figure over temperature at 1.08, 1.2 and 1.32 V, model at the tt process (`runs/temperature.txt`, `make sweeps`).
+
+![over temperature and supply](temperature.png)
+
+Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at tt (`runs/blocker.txt`). A -10 dBm blocker costs 1.19 dB at every offset. The transconductor sees the blocker before any filtering and sets the loss, so the curves lie on each other.
+
+![blocker desensitisation](blocker.png)
+
+## Layout
+
+| Cell | Arrangement | Area (um2) |
+|---|---|---|
+| tomix_gm | M5/M6 interdigitated with a dummy at each end, Rdeg centred between the source straps, M7/M8 interdigitated with M9 in the middle and dummies | 3611 |
+| tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid) | 340 |
+| tomix_load | each load in strips interleaved A B A B, a dummy strip at each end, the IF shunt beside | 605 |
+
+![tomix_gm](tomix_gm_layout.png)
+![tomix_quad](tomix_quad_layout.png)
+![tomix_load](tomix_load_layout.png)
+
+## Unmet and listed
+
+- The pair's saturation margin misses its 50 mV at ss, 1.08 V and 85 C: 14.0 mV, and -2.3 mV with bcs passives (`runs/crossings.txt`). At the tt process and 1.08 V it keeps 49.7 mV at 55 C and 39.7 mV at 85 C (`runs/temperature.txt`). It stands in `signoff/pending` with these figures.
+- In the mismatch run at ss_cold, outside CI, the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV, so a sample or two falls just short of 50 mV (`runs/mismatch.txt`).
+- A 30 mV step of CT moves the sink current by 1.7 to 2.5 %, against the design review's 1 % (`runs/ct_step.txt`).
+- The noise figure is an estimate from block `.noise`, not a simulation of noise in a switching circuit.
