@@ -61,3 +61,11 @@ def test_model_core_connects_the_blocks_as_the_top_level():
     assert sorted(core) == sorted(expected)
     for name, words in expected.items():
         assert [joined.get(word, word) for word in core[name]] == words, name
+
+
+def test_model_sink_area_is_the_schematic_sink():
+    from tomix import fit
+    _, devices = kit.read_schematic("tomix_gm")
+    for name in ("xm7", "xm8"):
+        area = devices[name]["w"] * devices[name]["l"] * 1e12
+        assert fit.SINK_AREA_UM2 == pytest.approx(area), f"{name} is {area} um2"

@@ -263,3 +263,10 @@ def test_p1db_search_shortens_its_step_near_the_end_of_a_fit():
     stage.fitted_to = 0.8 * amplitude
     with pytest.raises(ValueError, match="within the fitted range"):
         model.p1db_dbm([stage], 0.5)
+
+
+def test_device_noise_that_does_not_add_up_fails():
+    table = {"frequency": 1e8, "onoise_spectrum": 6.0, "onoise_n.xquad.xm1.nsg13_lv_nmos": 3.0,
+             "onoise_n.xload.xr1.nr1": 4.0}
+    with pytest.raises(fit.BenchError, match="adds up"):
+        fit.device_noise(table)

@@ -28,8 +28,8 @@ SINK_AREA_UM2 = 300 * 0.5
 SINK_GM_ID_CEILING = 30.0
 
 
-# QUAD STEPS
-# Windows of the quad deck, each a whole number of RF, LO and IF periods
+# WINDOWS
+# Each holds a whole number of RF, LO and IF periods
 QUAD_WINDOWS = [(20e-9, 30e-9), (35e-9, 45e-9), (50e-9, 60e-9), (65e-9, 75e-9)]
 QUAD_IMBALANCE_WINDOW = (80e-9, 90e-9)
 IF_TRAN_WINDOW = (80e-9, 100e-9)
@@ -58,7 +58,7 @@ def run_deck(name, folder, env):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, env=env)
     text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|.*simulation interrupted)", line, re.I)]
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|.*simulation interrupted|.*aborted)", line, re.I)]
     if result.returncode != 0 or errors:
         raise BenchError(f"{name}.sp failed (exit {result.returncode}): "
                          f"{errors[0].strip() if errors else 'see ' + log.name}")
@@ -116,14 +116,19 @@ def read_raw_noise(path, freq):
     return table
 
 
-def device_noise(table):
-    """Each device's own total (V^2/Hz), leaving out its parts, which extend its name with '_'."""
+def device_noise(table, tolerance=0.01):
+    """Each device's own total (V^2/Hz), leaving out its parts, which extend its name with '_'.
+    The totals must add up to the output noise."""
     contributors = [name for name in table if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = {}
     for name in contributors:
         if any(name.startswith(other + "_") for other in contributors if other != name):
             continue
         totals[name[len("onoise_"):]] = table[name] ** 2
+    total = table.get("onoise_spectrum", 0.0) ** 2
+    if not total > 0 or abs(sum(totals.values()) - total) > tolerance * total:
+        raise BenchError(f"the devices' noise adds up to {sum(totals.values()):.4g} V^2/Hz, "
+                         f"not the output's {total:.4g}")
     return totals
 
 
