@@ -90,9 +90,12 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - moderate
      - ``layout/tomix_gm.py`` takes every size, Rdeg's included, from ``circuits/tomix_gm.spice``,
        so a slip in the schematic reaches the extraction that the model simulates. A slip of
-       M9's width halves the sink current, and the model bench stops on it.
-     - The [[fault]] ``tests/faults/gm_mirror_width.patch`` (fails ``spec:p1db``), with
-       ``build = "make gds"``.
+       M9's width cuts the sink current to 378 uA, and the model bench stops on it, which the
+       faults check counts as an error (a listed miss). A slip of the VQG feed in tomix_term,
+       which stays schematic, moves the model's gain by more than 1 dB.
+     - The [[fault]] entries ``tests/faults/term_vqg_feed.patch`` (fails ``spec:model_gain``)
+       and ``tests/faults/gm_mirror_width.patch`` (``build = "make gds"``, listed in
+       ``signoff/pending``).
    * - R9
      - At -30 dBm per tone a loose transient prints numerical error as intermodulation.
      - moderate

@@ -174,3 +174,23 @@ runs/temperature.txt: $(CONFIG) model/* benches/headroom.sp circuits/*.spice tom
 	echo '$$ $(PYTHON) -m tomix.sweeps temperature $@ doc/temperature.png build/review/temperature/spec/model/tt_*' >> $@.tmp
 	$(PYTHON) -m tomix.sweeps temperature $@.sweep doc/temperature.png build/review/temperature/spec/model/tt_*; \
 		status=$$?; cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@ && exit $$status
+
+# RELEASE RUNS
+# signoff run --release on every configuration, each with its checks, failures, figures and
+# verdict, then the main configuration's figures by corner.
+CONFIGS := tomix_gm tomix_quad tomix_load tomix
+
+release: runs/release.txt
+
+runs/release.txt:
+	@mkdir -p runs build/release
+	echo "Release runs of $$(date +%F) on commit $$(git rev-parse --short HEAD), one for each configuration. The lines are the" > $@.tmp
+	echo "checks, failures, figures and verdict that each printed, from build/release/CONFIG.log." >> $@.tmp
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run signoff/$$config.toml --release -v > build/release/$$config.log 2>&1; \
+		printf '\n$$ %s\n' "$(SIGNOFF) run signoff/$$config.toml --release -v" >> $@.tmp; \
+		grep -E "^(PASS|FAIL|OPEN) |^        fail |^figures:|^SIGNOFF" build/release/$$config.log >> $@.tmp || exit 1; \
+	done
+	printf '\nFigures of signoff/tomix.toml by corner, from its spec/values.csv:\n' >> $@.tmp
+	awk -F, 'NR>1 {printf "%s %s %s %s\n", $$1, $$2, $$3, $$4}' build/signoff/tomix/spec/values.csv >> $@.tmp
+	mv $@.tmp $@

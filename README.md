@@ -33,9 +33,13 @@ curves. The table below is kept in step with it. The extracted column has tomix_
 and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the other
 blocks from their schematics with the top level's estimated wire loads. The model is fitted at
 each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
-figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
-this tree (`runs/release.txt`), and the schematic ones from `make schematic`
-(`runs/schematic.txt`).
+figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25
+(`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
+(`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because the faults
+check did not count the mirror-width fault as caught: the model bench stops on it without a
+figure. The model fault is now a slip of the quad-gate rail's feed, which moves the model's gain,
+and the mirror-width fault stays as a listed miss in `signoff/pending` (design notes, Rdeg sets
+less of IIP3 than planned). The three cell configurations gave SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -147,8 +151,9 @@ runs the pytest suite, runs `signoff run` on every configuration in `signoff/` a
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
 them: `make review`, `make crossings`, `make mismatch`, `make schematic`, `make model-records`
-(the model beside the transistors) and `make sweeps` (blockers, dynamic range, temperature and
-supply, with their plots in `doc/`). Use `-j8`.
+(the model beside the transistors), `make sweeps` (blockers, dynamic range, temperature and
+supply, with their plots in `doc/`) and `make release` (`signoff run --release` on every
+configuration). Use `-j8`.
 
 ## Ports
 

@@ -46,7 +46,7 @@ The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 
 Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
 
-- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release sign-off run `signoff run signoff/tomix.toml --release` of 2026-12-25 (`runs/release.txt`);
+- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 (`runs/release.txt`), which met every row;
 - model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
 - schematic: every block from its schematic (`runs/schematic.txt`).
 
@@ -110,3 +110,4 @@ Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at t
 - In the mismatch run at ss_cold, outside CI, the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV, so a sample or two falls just short of 50 mV (`runs/mismatch.txt`).
 - A 30 mV step of CT moves the sink current by 1.7 to 2.5 %, against the design review's 1 % (`runs/ct_step.txt`).
 - The noise figure is an estimate from block `.noise`, not a simulation of noise in a switching circuit.
+- Of the two planted faults that test the model, the mirror-width slip stops the model bench without a figure, which the faults check does not count as caught. It is listed in `signoff/pending`.

@@ -187,25 +187,18 @@ gm/ID near 15, so 2/gm is about 145 ohm against Rdeg's 45 ohm, and the pair's mo
 sets most of the third-order term. The margins are 7 to 9 dB on IIP3 and 9 to 10 dB on P1dB.
 
 The class-A clip follows the sink current, and the model's operating-point check stops the
-bench when the sinks are more than 30 % from 1 mA. The model fault is therefore a mirror-input
-slip in tomix_gm (M9 at 60 instead of 30 um), which leaves the sinks at 378 uA at tt. The model
-bench stops on its first operating point, so p1db, iip3, nf_ssb and model_gain have no figure.
+bench when the sinks are more than 30 % from 1 mA. A mirror-input slip in tomix_gm (M9 at 60
+instead of 30 um) leaves the sinks at 378 uA at tt, and the model bench stops on its first
+operating point. The release run showed that the faults check counts a row without a figure as
+an error, not as a fail, so that fault is not caught (`runs/release.txt`). It stays in the
+configuration as a listed miss in `signoff/pending`.
 
-## The model against the transistors
-
-`make model-records` runs the model bench beside the two-tone and a stepped power sweep of the
-extracted core at the three corners (`runs/model_iip3.txt`, `runs/model_p1db.txt`), each held to
-1 dB. Both are within it.
-
-- Conversion gain. The model reads 0.19 to 0.26 dB above the whole-chain run. The chain run's
-  ammeters place all of it in the transconductor: G is 8.77 mS at tt in the model's ac run and
-  8.51 mS inside the switching mixer, while the quad's current gain and the IF path agree within
-  0.2 %. The ac run holds the quad at its crossing, where two half-current switches on each side
-  give DP its lowest impedance, so less of the pair's current goes into the drain capacitance
-  than when one switch carries it all.
-- IIP3. The model is 0.43 to 0.75 dB above the two-tone (+1.92 against +1.34 dBm at tt). Its
-  transconductor is fitted from a dc sweep, which leaves out the pair's nonlinear capacitances and
-  the swing of DP at twice the LO rate, and it overstates G by 0.27 dB, which weights the quad's
-  and the IF path's third-order terms a little low.
-- P1dB. The model is 0.12 to 0.16 dB below the power sweep (-7.65 against -7.49 dBm at tt). The
-  sweep's reference step at -20 dBm is already 0.04 to 0.06 dB compressed.
+The model fault that moves a figure is a slip in the quad-gate rail's feed in tomix_term: xm5 at
+48 instead of 96 um. VQG falls from 1057 to 812 mV at tt and the pair's margin at the LO crossing
+to -78 mV (scratch headroom run on the patched copy). The model's transconductor run holds the
+quad at its crossing and reads G at 6.57 mS, while inside the switching mixer the pair gives
+7.74 mS, so the model's gain misses the whole mixer's by 1.06 to 2.22 dB at the three corners and
+model_gain fails (scratch runs of the model decks on the patched netlist, not kept). The
+transistor rows on conversion gain still pass. The pair_margin row catches it as well. The
+model cannot represent a pair that is in triode only near the crossing, and model_gain is the
+row that says so.
