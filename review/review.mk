@@ -151,16 +151,10 @@ SUPPLIES := 1.08,1.2,1.32
 
 sweeps: runs/blocker.txt runs/dynamic_range.txt runs/temperature.txt
 
-runs/blocker.txt: build/review/model/model.tt.txt
+runs/blocker.txt runs/dynamic_range.txt: runs/%.txt: build/review/model/model.tt.txt
 	@mkdir -p runs
-	echo '$$ $(PYTHON) -m tomix.sweeps blocker $(model_run) $@ doc/blocker.png' > $@.tmp
-	$(PYTHON) -m tomix.sweeps blocker $(model_run) $@.sweep doc/blocker.png
-	cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@
-
-runs/dynamic_range.txt: build/review/model/model.tt.txt
-	@mkdir -p runs
-	echo '$$ $(PYTHON) -m tomix.sweeps range $(model_run) $@ doc/dynamic_range.png' > $@.tmp
-	$(PYTHON) -m tomix.sweeps range $(model_run) $@.sweep doc/dynamic_range.png
+	echo '$$ $(PYTHON) -m tomix.sweeps $* $(model_run) $@ doc/$*.png' > $@.tmp
+	$(PYTHON) -m tomix.sweeps $* $(model_run) $@.sweep doc/$*.png
 	cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@
 
 # The headroom bench runs over the same grid, since the margins are least at low supply and heat.

@@ -54,11 +54,14 @@ def polynomial(coefficients, x):
     return sum(c * np.asarray(x) ** k for k, c in coefficients.items())
 
 
-def fundamental_gain(transfer, amplitude, points=256):
+PHASES = 2 * np.pi * (np.arange(256) + 0.5) / 256  # one period, for averages over a sinusoid
+
+
+def fundamental_gain(transfer, amplitude):
     """Fundamental out over amplitude in, for a memoryless transfer driven by A sin(theta)."""
     if amplitude <= 0:
         raise ValueError("the amplitude must be positive")
-    theta = 2 * np.pi * (np.arange(points) + 0.5) / points
+    theta = PHASES
     out = transfer(amplitude * np.sin(theta))
     return float(2 * np.mean(out * np.sin(theta)) / amplitude)
 
@@ -96,8 +99,7 @@ class Stage:
         if blocker > self.fitted_to * 1.05:
             raise ValueError(f"{self.name}: blocker {blocker:.4g} lies beyond the fitted range "
                              f"({self.fitted_to:.4g})")
-        theta = 2 * np.pi * (np.arange(256) + 0.5) / 256
-        x = blocker * np.sin(theta)
+        x = blocker * np.sin(PHASES)
         slope = sum(k * c * x ** (k - 1) for k, c in self.coefficients.items())
         slope = np.where(np.abs(polynomial(self.coefficients, x)) < self.clip, slope, 0.0)
         return float(np.mean(slope))

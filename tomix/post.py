@@ -78,7 +78,7 @@ def compression(path, args):
     while start + WINDOW <= time[-1] + 1e-12:
         window = (start, start + WINDOW)
         source = abs(measure.tone(time, data["vsrc"], RF_FREQ, *window))
-        pin = measure.dbm(source / 2, 100.0)  # open-circuit 2V into a matched 100 ohm gives V
+        pin = measure.dbm(source / 2, 100.0)  # available: half the open-circuit swing on a matched 100 ohm
         gain = measure.conversion_gain_db(time, data["vrf"], data["vif"], RF_FREQ, IF_FREQ, *window)
         steps.append((pin, gain))
         start += args.step

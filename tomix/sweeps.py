@@ -232,7 +232,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tomix.sweeps",
                                      description="Run the model's sweeps from model bench runs.")
     sweeps = parser.add_subparsers(dest="sweep", required=True)
-    for name in ("blocker", "range"):
+    for name in ("blocker", "dynamic_range"):
         sweep = sweeps.add_parser(name)
         sweep.add_argument("folder", help="run folder of the model bench")
         sweep.add_argument("text")
@@ -260,7 +260,7 @@ def main(argv=None):
                 print(f"{corner:>8} {a:9.3f} {b:9.3f} {difference:+8.3f}  {'within' if within else 'OUTSIDE'}")
             largest = worst({corner: abs(difference) for corner, _, _, difference, _ in rows}, low_is_worse=False)
             print(f"largest difference = {largest:.3f} dB")
-        elif args.sweep == "range":
+        elif args.sweep == "dynamic_range":
             figures, _, _, _ = load(Path(args.folder) / "model.json")
             summary, curve = dynamic_range(args.folder)
             write_range(figures, summary, curve, args.text, args.png)

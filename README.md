@@ -93,21 +93,27 @@ With one tone the IM3 bins hold -118 dBc, against -51.5 dBc of real IM3 at -24 d
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
 slope, and the IIP3 moves from 1.77 to 1.79 dBm.
 
-`.ci/run` on a clean clone with an empty HOME took 16 min 48 s on 8 cores on 2026-12-25, with
-the same figures as above. The wall time of each configuration, and of each bench in the main
-one with up to eight runs sharing the cores, was:
+`.ci/run` on a clean clone with an empty HOME took 26 min 38 s on 8 cores on 2026-12-25
+(commit 7ca25fb), with the figures above. Its verdicts were SIGNOFF OPEN for tomix, whose only
+open item is the listed mirror-width fault, and SIGNOFF PASS for each cell. The wall time of
+each configuration, and of each bench in the main one with up to eight runs sharing the cores,
+was:
 
 | Configuration or bench | Runs | Wall time |
 |---|---|---|
-| `signoff/tomix.toml`, whole | | 845 s |
-| conversion | 3 corners and 8 samples | 374 to 428 s each |
-| two_tone | tt | 391 s |
-| wake_up | 3 corners | 412 to 422 s each |
-| power_down | ff_hot | 188 s |
+| `signoff/tomix.toml`, rows | | 998 s |
+| `signoff/tomix.toml`, faults (start-up, VQG feed, mirror width) | | 434 s |
+| conversion | 3 corners and 8 samples | 353 to 395 s each |
+| two_tone | tt | 375 s |
+| wake_up | 3 corners | 392 to 398 s each |
+| model | 3 corners | 208 to 217 s each |
+| power_down | ff_hot | 165 s |
 | start_up, headroom | 3 corners each | under 3 s each |
-| `signoff/tomix_gm.toml`, whole | | 7 s |
-| `signoff/tomix_quad.toml`, whole, with its layout fault | | 116 s |
-| `signoff/tomix_load.toml`, whole | | 6 s |
+| `signoff/tomix_gm.toml`, whole | | 12 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 126 s |
+| `signoff/tomix_load.toml`, whole | | 9 s |
+
+The model fault reruns the model bench at every corner, which is most of the faults' time.
 
 Build, rule measurement and the pytest suite take about a minute together.
 

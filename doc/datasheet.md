@@ -64,7 +64,7 @@ Minimum, typical and maximum are the least, the tt and the largest of the three 
 | Power-down supply current | at most 2 | | | 0.36 | uA | extracted, ff_hot only |
 | Active power | at most 10.5 | | 8.63 | | mW | extracted, tt only |
 | LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -66.1 | | dBm | extracted, tt |
-| LO feedthrough, sinks' 3-sigma imbalance | | | -60.7 | -59.0 | dBm | model |
+| LO feedthrough, sinks' 3-sigma imbalance | | -61.4 | -60.7 | -59.0 | dBm | model, the model bench of `runs/model_iip3.txt` |
 
 The IIP3 and P1dB of the model are held against the transistors in `runs/model_iip3.txt` and `runs/model_p1db.txt` (`make model-records`), with a stated tolerance of 1 dB:
 

@@ -106,7 +106,8 @@ passives, `runs/crossings.txt`). VQG stops about 95 mV below VDD there, because 
 feeds the rail leaves saturation, and a wider feed PMOS (six instead of three times the CT mirror)
 moved VQG by less than 10 mV in a scratch run. In the ss_cold mismatch run on the extracted core
 the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV (`runs/mismatch.txt`), so the
-margin at 1.08 V is thin at ss.
+margin at 1.08 V is thin at ss. The temperature sweep at the tt process shows the same edge: at
+1.08 V the pair keeps 49.7 mV at 55 C and 39.7 mV at 85 C (`runs/temperature.txt`).
 
 ## Output cascodes in the bias gave little
 

@@ -20,7 +20,7 @@ and a sinusoid of amplitude A comes out with the fundamental gain
 
 The dc sweep gives the transconductor's shape and the ac run its gain at 2.4 GHz, because the pair's output capacitance takes part of the current at RF. The IF path is ac-coupled, so its compression comes from 100 MHz transients rather than a dc sweep. Its gain is taken over the current that the load and followers receive, because at the crossing the quad shunts the loads and when it switches it does not.
 
-A fit fails the bench when it misses any of its points by more than 0.1 % of full scale, and a stage refuses an amplitude more than 5 % beyond the largest one it was fitted to.
+A fit fails the bench when it misses any of its points by more than 0.1 % of full scale (the dc sweep) or 1 % of the gain (the amplitude steps), and a stage refuses an amplitude more than 5 % beyond the largest one it was fitted to.
 
 ## Conversion gain
 
@@ -42,7 +42,7 @@ A_IP3 is the differential amplitude on the pins. It is turned into the available
 
 ## P1dB
 
-The fundamental passes from stage to stage, each stage acting on the amplitude that the one before delivers, and P1dB is the available power at which the chain's gain is 1 dB below CG. The transconductor's clip enters here. The search climbs in 1 dB steps from -40 dBm and then bisects, so no stage is driven past its fitted range before the chain compresses. For a pure cubic P1dB lies 9.64 dB below IIP3.
+The fundamental passes from stage to stage, each stage acting on the amplitude that the one before delivers, and P1dB is the available power at which the chain's gain is 1 dB below CG. The transconductor's clip enters here. The search climbs in 1 dB steps from -40 dBm, shortens its step near the end of a stage's fitted range, and then bisects, so no stage is driven past that range before the chain compresses. For a pure cubic P1dB lies 9.64 dB below IIP3.
 
 ## Blockers
 
@@ -54,7 +54,7 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate from 
 
 - the transconductor's output noise current at DP/DN, S_gm(f), with the quad at its crossing, at both sidebands of the first, third and fifth LO harmonic (2.4, 2.6, 7.4, 7.6, 12.4 and 12.6 GHz);
 - the source's noise at the same points, S_src(f) = 4 k T0 (100 ohm) |Y(f)|^2, with Y the output current over the source's open-circuit voltage and T0 = 290 K;
-- the noise at the IF output at 100 MHz with the quad held at its crossing, split by block: load and followers count in full, while the quad and all that reaches the output through it count for the share of the LO period spent near the crossing.
+- the noise at the IF output at 100 MHz with the quad held at its crossing, split by block from each device's share, which must add up to the output's within 1 %: load and followers count in full, while the quad and all that reaches the output through it count for the share of the LO period spent near the crossing.
 
 A square LO converts the band at the k-th harmonic with 1/k of the fundamental's gain, so
 
@@ -71,3 +71,11 @@ The quad run's last step repeats the first with a 20 uA dc imbalance between DP 
 ## Operating-point check
 
 The bias has a zero-current solution. Every block run prints the sink current of its operating point, and the bench stops when it lies more than 30 % from 1 mA.
+
+## Limits
+
+- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.43 to 0.75 dB above the two-tone.
+- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.19 to 0.26 dB above the whole mixer's at the three corners.
+- A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the VQG fault shows.
+- The noise figure's harmonic weights are those of a square LO, and the quad's switching noise is a share of its crossing-state noise.
+- LO feedthrough counts the sinks' imbalance and the balanced residue, and leaves out the quad's own offsets.
