@@ -204,7 +204,8 @@ def if_path(folder, figures):
     devices = device_noise(read_raw_noise(folder / "if_noise.raw", IF_FREQ))
     by_block = {}
     for device, density in devices.items():
-        by_block[block_of(device)] = by_block.get(block_of(device), 0.0) + density
+        block = block_of(device)
+        by_block[block] = by_block.get(block, 0.0) + density
     return stage, z_if, response, v_switch, by_block
 
 
@@ -218,19 +219,17 @@ def sink_imbalance(sink_a):
 
 # BENCH
 
-def fit(folder, env, chain=True):
+def fit(folder, env):
     """Every block run at the corner that the environment names, and the model's figures."""
-    sinks = {}
     figures = run_deck("gm", folder, env)
-    sinks["gm"] = check_sink(figures, "gm")
+    sink_ua = check_sink(figures, "gm")
     gm_stage, h_in, rf_noise, rf_source = transconductor(folder, figures)
 
-    figures = run_deck("quad", folder, env)
-    sinks["quad"] = check_sink(figures, "quad")
+    check_sink(run_deck("quad", folder, env), "quad")
     quad_stage, v_lo, residue, sensitivity = quad(folder)
 
     figures = run_deck("ifpath", folder, env)
-    sinks["ifpath"] = check_sink(figures, "ifpath")
+    check_sink(figures, "ifpath")
     if_stage, z_if, response, v_switch, noise_blocks = if_path(folder, figures)
 
     stages = [gm_stage, quad_stage, if_stage]
@@ -247,7 +246,7 @@ def fit(folder, env, chain=True):
                                      rf_noise=rf_noise, rf_source=rf_source,
                                      switch_noise=crossing_noise, switch_share=share,
                                      if_noise=if_noise),
-        "lo_ft_dbm": model.lo_feedthrough_dbm(residue, sensitivity, sink_imbalance(sinks["gm"] * 1e-6)),
+        "lo_ft_dbm": model.lo_feedthrough_dbm(residue, sensitivity, sink_imbalance(sink_ua * 1e-6)),
         "g_ms": gm_stage.gain * 1e3,
         "h_in": h_in,
         "quad_gain": quad_stage.gain,
@@ -257,22 +256,20 @@ def fit(folder, env, chain=True):
         "v_lo_mv": v_lo * 1e3,
         "v_switch_mv": v_switch * 1e3,
         "switch_share": share,
-        "sink_ua": sinks["gm"],
+        "sink_ua": sink_ua,
     }
-    if chain:
-        figures = run_deck("chain", folder, env)
-        check_sink(figures, "chain")
-        data_time, data = measure.read_data(folder / "chain.data", ["vrf", "vif", "irf", "iif"])
-        chain_db = measure.conversion_gain_db(data_time, data["vrf"], data["vif"], RF_FREQ, IF_FREQ, *CHAIN_WINDOW)
-        result["chain_cg_db"] = chain_db
-        result["cg_error_db"] = abs(result["cg_db"] - chain_db)
 
-        # The same three stages inside the whole mixer, to place any error
-        vrf, irf = (abs(measure.tone(data_time, data[name], RF_FREQ, *CHAIN_WINDOW)) for name in ("vrf", "irf"))
-        iif, vif = (abs(measure.tone(data_time, data[name], IF_FREQ, *CHAIN_WINDOW)) for name in ("iif", "vif"))
-        result["chain_g_ms"] = irf / vrf * 1e3
-        result["chain_quad_gain"] = iif / irf
-        result["chain_z_if_ohm"] = vif / iif
+    # Whole mixer, and the same three stages inside it, to place any error
+    check_sink(run_deck("chain", folder, env), "chain")
+    data_time, data = measure.read_data(folder / "chain.data", ["vrf", "vif", "irf", "iif"])
+    vrf, irf = (abs(measure.tone(data_time, data[name], RF_FREQ, *CHAIN_WINDOW)) for name in ("vrf", "irf"))
+    iif, vif = (abs(measure.tone(data_time, data[name], IF_FREQ, *CHAIN_WINDOW)) for name in ("iif", "vif"))
+    chain_db = float(measure.db20(vif / vrf))
+    result["chain_cg_db"] = chain_db
+    result["cg_error_db"] = abs(result["cg_db"] - chain_db)
+    result["chain_g_ms"] = irf / vrf * 1e3
+    result["chain_quad_gain"] = iif / irf
+    result["chain_z_if_ohm"] = vif / iif
     parameters = {"stages": stages, "h_in": h_in, "response": response}
     return result, parameters
 

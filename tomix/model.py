@@ -61,9 +61,8 @@ def fundamental_gain(transfer, amplitude):
     """Fundamental out over amplitude in, for a memoryless transfer driven by A sin(theta)."""
     if amplitude <= 0:
         raise ValueError("the amplitude must be positive")
-    theta = PHASES
-    out = transfer(amplitude * np.sin(theta))
-    return float(2 * np.mean(out * np.sin(theta)) / amplitude)
+    out = transfer(amplitude * np.sin(PHASES))
+    return float(2 * np.mean(out * np.sin(PHASES)) / amplitude)
 
 
 # STAGES
@@ -88,17 +87,18 @@ class Stage:
     def transfer(self, x):
         return np.clip(polynomial(self.coefficients, x), -self.clip, self.clip)
 
-    def large_signal_gain(self, amplitude):
+    def check_range(self, amplitude, what=""):
         if amplitude > self.fitted_to * 1.05:
-            raise ValueError(f"{self.name}: {amplitude:.4g} lies beyond the fitted range "
+            raise ValueError(f"{self.name}: {what}{amplitude:.4g} lies beyond the fitted range "
                              f"({self.fitted_to:.4g})")
+
+    def large_signal_gain(self, amplitude):
+        self.check_range(amplitude)
         return fundamental_gain(self.transfer, amplitude)
 
     def small_signal_gain(self, blocker):
         """Gain for a weak tone beside a blocker of amplitude B: the mean slope over the blocker's period."""
-        if blocker > self.fitted_to * 1.05:
-            raise ValueError(f"{self.name}: blocker {blocker:.4g} lies beyond the fitted range "
-                             f"({self.fitted_to:.4g})")
+        self.check_range(blocker, "blocker ")
         x = blocker * np.sin(PHASES)
         slope = sum(k * c * x ** (k - 1) for k, c in self.coefficients.items())
         slope = np.where(np.abs(polynomial(self.coefficients, x)) < self.clip, slope, 0.0)

@@ -113,6 +113,7 @@ def dynamic_range(folder):
     levels = np.arange(math.floor(floor), math.ceil(p1db) + 4, 1.0)
     curve = []
     for level in levels:
+        # The curve ends where a stage would leave its fitted range.
         try:
             compression = model.compression_db(stages, h_in, level)
         except ValueError:
@@ -121,7 +122,7 @@ def dynamic_range(folder):
         curve.append((level, gain, level + gain, 3 * level - 2 * iip3 + figures["cg_db"]))
     summary = {"floor_dbm": floor, "p1db_dbm": p1db, "iip3_dbm": iip3,
                "dynamic_range_db": p1db - floor, "sfdr_db": 2 / 3 * (iip3 - floor)}
-    return summary, curve
+    return figures, summary, curve
 
 
 def temperature(folders):
@@ -261,8 +262,7 @@ def main(argv=None):
             largest = worst({corner: abs(difference) for corner, _, _, difference, _ in rows}, low_is_worse=False)
             print(f"largest difference = {largest:.3f} dB")
         elif args.sweep == "dynamic_range":
-            figures, _, _, _ = load(Path(args.folder) / "model.json")
-            summary, curve = dynamic_range(args.folder)
+            figures, summary, curve = dynamic_range(args.folder)
             write_range(figures, summary, curve, args.text, args.png)
         else:
             rows, failed = temperature(args.folders)
