@@ -23,11 +23,20 @@ xc1 CT VSS cap_cmim w=36.5u l=36.5u
 xm4 CT PD VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * QUAD-GATE RAIL
-* VQG sits one quad V_GS above QX, so the pair's drain lands near QX, about 0.5 V, whatever the
-* supply. A rail at VDD would hand the whole supply to the pair and leave the quad in triode at
-* 1.32 V. At 1.08 V xm5 runs out of headroom and VQG rests about 90 mV below VDD.
-xm5 VQG IB_CT VDD VDD sg13_lv_pmos w=96u l=0.35u ng=24      ; 6 x xm1
-xm6 VQG VQG QX VSS sg13_lv_nmos w=48u l=0.13u ng=12         ; quad density at the LO crossing
-xr4 QX VSS VSS rppd w=2u l=11.5u b=0
+* VQG is regulated by a flipped voltage follower one PMOS V_SG above QX. xm5 only has to pass
+* xm6's current, so its gate is pulled as low as needed and VQG reaches within about 20 mV of a
+* 1.08 V supply where the stack needs it. A mirrored feed sat 90 mV below VDD there.
+xm5 VQG FA VS VDD sg13_lv_pmos w=10u l=0.13u ng=2           ; pass device
+xm10 VS PD VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8          ; opens xm5 and xm8 in power-down
+xm6 FA QX VQG VQG sg13_lv_pmos w=6u l=0.13u ng=2            ; own well, V_SG tracks the quad's V_GS
+xm9 FA CT FS VSS sg13_lv_nmos w=5u l=0.13u ng=1             ; one finger of xm3, 46 uA
+xr5 FS VSS VSS rppd w=2u l=33.3u b=0                        ; 14 x xr3
+xc2 FA VDD cap_cmim w=25.8u l=25.8u                         ; dominant pole, keeps the loop far below the LO
 xm7 VQG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* PAIR-DRAIN REFERENCE
+* QX is a long-channel V_GS below the centre tap, so the pair keeps its own V_GS less that one
+* across it, which grows with the pair's overdrive and so with its V_DSsat.
+xm8 VS CT QX VSS sg13_lv_nmos w=100u l=1u ng=10             ; weak inversion
+xr4 QX VSS VSS rppd w=1u l=54u b=0                          ; 34 uA
 .ends tomix_term

@@ -5,7 +5,8 @@ NGSPICE_ENV := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=i
 ALL_CORNERS := tt ss_cold ff_hot
 
 REVIEW_RUNS := runs/op_probe.txt runs/ct_step.txt runs/load_ac.txt runs/leakage.txt \
-	runs/op_start.txt runs/wake_probe.txt runs/two_tone_floor.txt runs/device_leakage.txt
+	runs/op_start.txt runs/wake_probe.txt runs/two_tone_floor.txt runs/device_leakage.txt \
+	runs/vqg_loop.txt
 
 review: $(REVIEW_RUNS)
 
@@ -29,6 +30,8 @@ build/review/model/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/model/%.txt: RUN_FLAGS := --samples 0
 build/review/extracted/%.txt: RUN_CONFIG := review/extracted.toml
 build/review/extracted/%.txt: RUN_FLAGS := --samples 0
+build/review/loop/%.txt: RUN_CONFIG := review/loop.toml
+build/review/loop/%.txt: RUN_FLAGS := --samples 0
 
 run_bench = $(basename $(notdir $*))
 run_corner = $(subst .,,$(suffix $*))
@@ -68,6 +71,21 @@ runs/op_start.txt: $(call set_runs,review,op_start op_nodeset,$(ALL_CORNERS))
 	$(collect)
 
 runs/wake_probe.txt: $(call set_runs,review,wake_probe,ss_cold)
+	$(collect)
+
+# QUAD-GATE RAIL LOOP
+# A copy of tomix_term opened at the gate of xm5, at the three corners and the hot low-supply
+# crossings.
+LOOP_CORNERS := $(ALL_CORNERS) tt_lv_hot ss_lv_hot ss_lv_hot_bcs ff_lv_hot ff_lv_hot_wcs
+
+build/review/loop_cell/tomix_term.spice: circuits/tomix_term.spice
+	@mkdir -p $(@D)
+	sed 's/^xm5 VQG FA /vbreak FA FAG dc 0 ac 1\nxm5 VQG FAG /' $< > $@
+	grep -q '^vbreak FA FAG' $@
+
+$(call set_runs,loop,vqg_loop,$(LOOP_CORNERS)): build/review/loop_cell/tomix_term.spice
+
+runs/vqg_loop.txt: $(call set_runs,loop,vqg_loop,$(LOOP_CORNERS))
 	$(collect)
 
 runs/device_leakage.txt: tools/gmid.py
@@ -172,7 +190,7 @@ runs/temperature.txt: $(CONFIG) model/* benches/headroom.sp circuits/*.spice tom
 # RELEASE RUNS
 # signoff run --release on every configuration, each with its checks, failures, figures and
 # verdict, then the main configuration's figures by corner.
-CONFIGS := tomix_gm tomix_quad tomix_load tomix
+CONFIGS := tomix_gm tomix_quad tomix_load tomix_crossings tomix
 
 release: runs/release.txt
 
