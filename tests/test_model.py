@@ -194,13 +194,34 @@ def test_raw_noise_keeps_device_totals():
     assert {fit.block_of(name) for name in totals} == {"xquad", "xload"}
 
 
-def test_sink_current_far_from_its_working_value_fails():
-    assert fit.check_sink({"sink_ua": 922.0}, "gm") == 922.0
-    for sink in (0.0, 650.0, 1350.0):
-        with pytest.raises(fit.BenchError, match="sink current"):
-            fit.check_sink({"sink_ua": sink}, "gm")
+def test_sink_current_far_from_its_working_value_is_a_figure():
+    # An off bias is returned to be judged by a row, not raised.
+    for sink in (922.0, 0.0, 378.0, 1350.0):
+        assert fit.sink_current({"sink_ua": sink}, "gm") == sink
     with pytest.raises(fit.BenchError, match="no sink current"):
-        fit.check_sink({}, "gm")
+        fit.sink_current({"cg_db": 1.0}, "gm")
+    with pytest.raises(fit.BenchError, match="sink current of nan"):
+        fit.sink_current({"sink_ua": float("nan")}, "gm")
+
+
+@pytest.mark.parametrize("values", [[1100.0, 850.0, 1200.0, 700.0], [700.0, 1200.0, 850.0, 1100.0]])
+def test_worst_sink_below_1_ma_is_picked_in_either_order(values):
+    # 100 and 200 uA above, 150 and 300 below: 700 is the worst, neither the largest value nor the
+    # farthest above.
+    sinks = dict(zip(("gm", "quad", "ifpath", "chain"), values))
+    assert fit.worst_sink(sinks) == 700.0
+
+
+@pytest.mark.parametrize("values", [[1350.0, 700.0], [700.0, 1350.0]])
+def test_worst_sink_above_1_ma_is_picked_in_either_order(values):
+    # 350 uA above beats 300 below; a swapped sign or a working value of 2 mA would pick 700.
+    assert fit.worst_sink(dict(zip(("gm", "quad"), values))) == 1350.0
+    assert fit.worst_sink({"gm": 1000.0}) == 1000.0
+
+
+def test_worst_sink_of_no_run_fails():
+    with pytest.raises(fit.BenchError, match="no block run"):
+        fit.worst_sink({})
 
 
 def test_printed_figure_that_is_not_a_number_fails():

@@ -17,7 +17,6 @@ LO_FREQ = 2.5e9
 IF_FREQ = 100e6
 
 WORKING_SINK_UA = 1000.0  # about 1 mA each
-SINK_TOLERANCE = 0.30
 GM_FIT_VOLTS = 0.15  # pin amplitude over which a1, a3 and a5 are fitted
 IMBALANCE_STEP = 20e-6  # A, dc between DP and DN in the quad run's last step
 
@@ -77,15 +76,24 @@ def printed(text, name):
     return figures
 
 
-def check_sink(figures, name):
-    """The bias has a zero-current solution, so every operating point is checked."""
+def sink_current(figures, name):
+    """The sink current (uA) that a block run printed at its operating point. A run that printed
+    none, or no finite one, fails: its bias cannot be judged."""
     if "sink_ua" not in figures:
         raise BenchError(f"{name}.sp printed no sink current")
     sink = figures["sink_ua"]
-    if abs(sink - WORKING_SINK_UA) > SINK_TOLERANCE * WORKING_SINK_UA:
-        raise BenchError(f"{name}.sp: sink current {sink:.4g} uA lies more than "
-                         f"{SINK_TOLERANCE:.0%} from {WORKING_SINK_UA:.4g} uA")
+    if not math.isfinite(sink):
+        raise BenchError(f"{name}.sp printed a sink current of {sink}")
     return sink
+
+
+def worst_sink(sinks):
+    """Of the block runs' sink currents {run: uA}, the one farthest from the working value. The
+    bias has a zero-current solution, so every run's operating point counts, and the bench prints
+    the worst for a spec row to judge."""
+    if not sinks:
+        raise BenchError("no block run printed a sink current")
+    return max(sinks.values(), key=lambda sink: abs(sink - WORKING_SINK_UA))
 
 
 def read_table(path, names):
@@ -221,15 +229,16 @@ def sink_imbalance(sink_a):
 
 def fit(folder, env):
     """Every block run at the corner that the environment names, and the model's figures."""
+    sinks = {}
     figures = run_deck("gm", folder, env)
-    sink_ua = check_sink(figures, "gm")
+    sinks["gm"] = sink_current(figures, "gm")
     gm_stage, h_in, rf_noise, rf_source = transconductor(folder, figures)
 
-    check_sink(run_deck("quad", folder, env), "quad")
+    sinks["quad"] = sink_current(run_deck("quad", folder, env), "quad")
     quad_stage, v_lo, residue, sensitivity = quad(folder)
 
     figures = run_deck("ifpath", folder, env)
-    check_sink(figures, "ifpath")
+    sinks["ifpath"] = sink_current(figures, "ifpath")
     if_stage, z_if, response, v_switch, noise_blocks = if_path(folder, figures)
 
     stages = [gm_stage, quad_stage, if_stage]
@@ -246,7 +255,7 @@ def fit(folder, env):
                                      rf_noise=rf_noise, rf_source=rf_source,
                                      switch_noise=crossing_noise, switch_share=share,
                                      if_noise=if_noise),
-        "lo_ft_dbm": model.lo_feedthrough_dbm(residue, sensitivity, sink_imbalance(sink_ua * 1e-6)),
+        "lo_ft_dbm": model.lo_feedthrough_dbm(residue, sensitivity, sink_imbalance(sinks["gm"] * 1e-6)),
         "g_ms": gm_stage.gain * 1e3,
         "h_in": h_in,
         "quad_gain": quad_stage.gain,
@@ -256,11 +265,10 @@ def fit(folder, env):
         "v_lo_mv": v_lo * 1e3,
         "v_switch_mv": v_switch * 1e3,
         "switch_share": share,
-        "sink_ua": sink_ua,
     }
 
     # Whole mixer, and the same three stages inside it, to place any error
-    check_sink(run_deck("chain", folder, env), "chain")
+    sinks["chain"] = sink_current(run_deck("chain", folder, env), "chain")
     data_time, data = measure.read_data(folder / "chain.data", ["vrf", "vif", "irf", "iif"])
     vrf, irf = (abs(measure.tone(data_time, data[name], RF_FREQ, *CHAIN_WINDOW)) for name in ("vrf", "irf"))
     iif, vif = (abs(measure.tone(data_time, data[name], IF_FREQ, *CHAIN_WINDOW)) for name in ("iif", "vif"))
@@ -270,6 +278,7 @@ def fit(folder, env):
     result["chain_g_ms"] = irf / vrf * 1e3
     result["chain_quad_gain"] = iif / irf
     result["chain_z_if_ohm"] = vif / iif
+    result["sink_ua"] = worst_sink(sinks)
     parameters = {"stages": stages, "h_in": h_in, "response": response}
     return result, parameters
 

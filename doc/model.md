@@ -70,7 +70,7 @@ The quad run's last step repeats the first with a 20 uA dc imbalance between DP 
 
 ## Operating-point check
 
-The bias has a zero-current solution. Every block run prints the sink current of its operating point, and the bench stops when it lies more than 30 % from 1 mA.
+The bias has a zero-current solution. Every block run prints the sink current of its operating point, and the bench prints as `sink_ua` the one farthest from 1 mA, which the row `model_bias` holds within 700 to 1300 uA. A bias off its working value stops no other figure, but a run that prints no sink current fails the bench.
 
 ## Limits
 
