@@ -9,15 +9,18 @@ tomix conversion gain, active power and LO feedthrough
 .param prf_dbm=-30
 
 * SUPPLY AND ENABLE
+* EN is held high, so the run starts from the enabled operating point.
 vsup vdd 0 {vdd}
-venb enb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+venb enb 0 0
 xinv en enb vdd 0 sg13g2_inv_1
 
 .include drive.inc
 
 .control
 set num_threads=1
-tran 2p 300n 240n 4p
+* The post window is 50 to 70 ns, two IF periods after three time constants of the IF coupling
+* into the followers (16 ns). The wake-up bench covers the enable itself.
+tran 2p 70n 40n 4p
 linearize v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) vsup#branch
 let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)

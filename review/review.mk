@@ -30,6 +30,8 @@ build/review/model/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/model/%.txt: RUN_FLAGS := --samples 0
 build/review/extracted/%.txt: RUN_CONFIG := review/extracted.toml
 build/review/extracted/%.txt: RUN_FLAGS := --samples 0
+build/review/signoff/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/signoff/%.txt: RUN_FLAGS := --samples 0
 build/review/loop/%.txt: RUN_CONFIG := review/loop.toml
 build/review/loop/%.txt: RUN_FLAGS := --samples 0
 
@@ -160,6 +162,29 @@ runs/model_iip3.txt: $(call set_runs,model,model two_tone,$(ALL_CORNERS))
 runs/model_p1db.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_runs,extracted,compression,$(ALL_CORNERS))
 	$(collect)
 	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.p1db_dbm compression.p1db_dbm $@ | tee -a $@
+
+# SHORT CONVERSION BENCH
+# The conversion bench, which starts enabled and runs 70 ns, beside its earlier form, which raises
+# EN at 5 ns and runs 300 ns, at each corner with the drawn core from its extraction. The LO
+# feedthrough of the core without mismatch lies near -104 dBm, where the tail of the IF coupling
+# still moves it by tenths of a dB, so it is held to 1 dB. The record ends with the verdict.
+CONVERSION_GAIN_TOLERANCE_DB := 0.05
+LO_FEEDTHROUGH_TOLERANCE_DB := 1.0
+POWER_TOLERANCE_MW := 0.01
+
+conversion-short: runs/conversion_short.txt
+
+runs/conversion_short.txt: $(foreach corner,$(ALL_CORNERS),build/review/signoff/conversion.$(corner).txt \
+		build/review/extracted/conversion_enable.$(corner).txt)
+	$(collect)
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(CONVERSION_GAIN_TOLERANCE_DB) conversion.cg_db conversion_enable.cg_db $@ | tee -a $@
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(LO_FEEDTHROUGH_TOLERANCE_DB) conversion.lo_ft_dbm conversion_enable.lo_ft_dbm $@ | tee -a $@
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(POWER_TOLERANCE_MW) --unit mW conversion.power_mw conversion_enable.power_mw $@ | tee -a $@
+	@if grep -q OUTSIDE $@; then \
+		echo "result: FAIL, a figure differs by more than its tolerance at a corner" | tee -a $@; exit 1; \
+	else \
+		echo "result: PASS, every figure within its tolerance at the $(words $(ALL_CORNERS)) corners" | tee -a $@; \
+	fi
 
 # MODEL SWEEPS
 # From the model bench at tt, and over temperature and supply at the typical process.

@@ -244,6 +244,19 @@ def test_record_comparison(tmp_path):
         [("tt", 0.59, True), ("ff_hot", -1.5, False)]
 
 
+def test_record_comparison_in_another_unit(tmp_path, capsys):
+    path = tmp_path / "record.txt"
+    path.write_text("conversion tt: power_mw=8.3285\n"
+                    "conversion_enable tt: power_mw=8.3085\n")
+    assert sweeps.main(["compare", "--tolerance", "0.01", "--unit", "mW",
+                        "conversion.power_mw", "conversion_enable.power_mw", str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("held to 0.01 mW")
+    assert "diff_mw" in lines[1]
+    assert lines[2].split() == ["tt", "8.329", "8.309", "+0.020", "OUTSIDE"]
+    assert lines[3] == "largest difference = 0.020 mW"
+
+
 def test_record_without_the_other_figure_fails(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("model tt: iip3_dbm=1.93\n")

@@ -38,7 +38,7 @@ def figures(result):
 
 def test_conversion(tmp_path):
     time = np.arange(0, 300e-9 + STEP / 2, STEP)
-    if_amplitude = np.where(time < 250e-9, 0.05, 0.0125)
+    if_amplitude = np.select([time < 50e-9, time < 70e-9], [0.05, 0.0125], 0.025)
     write_data(tmp_path / "conversion.data", {
         "time": time,
         "vrf": cosine(time, 0.01, 2.4e9),
@@ -53,8 +53,9 @@ def test_conversion(tmp_path):
     assert got["power_mw"] == pytest.approx(6.0, rel=1e-5)
     assert got["lo_ft_dbm"] == pytest.approx(-63.0103, abs=1e-3)
 
-    got = figures(run_post("conversion", "--dir", str(tmp_path), "--start", "200e-9", "--stop", "250e-9"))
-    assert got["cg_db"] == pytest.approx(13.9794, abs=1e-3)
+    # window of the review deck that enables the mixer
+    got = figures(run_post("conversion", "--dir", str(tmp_path), "--start", "250e-9", "--stop", "300e-9"))
+    assert got["cg_db"] == pytest.approx(7.9588, abs=1e-3)
 
 
 @pytest.mark.parametrize("im3_60, expected", [

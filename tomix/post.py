@@ -105,8 +105,8 @@ def build_parser():
     benches = parser.add_subparsers(dest="bench", metavar="BENCH", required=True)
 
     bench = benches.add_parser("conversion", parents=[common])
-    bench.add_argument("--start", type=float, default=250e-9, help="window start in s")
-    bench.add_argument("--stop", type=float, default=300e-9, help="window stop in s")
+    bench.add_argument("--start", type=float, default=50e-9, help="window start in s")
+    bench.add_argument("--stop", type=float, default=70e-9, help="window stop in s")
     bench.set_defaults(measure=conversion)
 
     bench = benches.add_parser("two_tone", parents=[common])

@@ -239,7 +239,8 @@ def main(argv=None):
         sweep.add_argument("text")
         sweep.add_argument("png")
     sweep = sweeps.add_parser("compare", help="model against transistors in a record")
-    sweep.add_argument("--tolerance", type=float, required=True, help="dB")
+    sweep.add_argument("--tolerance", type=float, required=True, help="in the figures' unit")
+    sweep.add_argument("--unit", default="dB", help="unit of both figures (default dB)")
     sweep.add_argument("first", help="bench.figure")
     sweep.add_argument("second", help="bench.figure")
     sweep.add_argument("record")
@@ -255,12 +256,12 @@ def main(argv=None):
             write_blocker(figures, rows, args.text, args.png)
         elif args.sweep == "compare":
             rows = compare(read_record(args.record), args.first, args.second, args.tolerance)
-            print(f"{args.first} against {args.second}, held to {args.tolerance:g} dB")
-            print(f"{'corner':>8} {'first':>9} {'second':>9} {'diff_db':>8}  verdict")
+            print(f"{args.first} against {args.second}, held to {args.tolerance:g} {args.unit}")
+            print(f"{'corner':>8} {'first':>9} {'second':>9} {'diff_' + args.unit.lower():>8}  verdict")
             for corner, a, b, difference, within in rows:
                 print(f"{corner:>8} {a:9.3f} {b:9.3f} {difference:+8.3f}  {'within' if within else 'OUTSIDE'}")
             largest = worst({corner: abs(difference) for corner, _, _, difference, _ in rows}, low_is_worse=False)
-            print(f"largest difference = {largest:.3f} dB")
+            print(f"largest difference = {largest:.3f} {args.unit}")
         elif args.sweep == "dynamic_range":
             figures, summary, curve = dynamic_range(args.folder)
             write_range(figures, summary, curve, args.text, args.png)

@@ -1,0 +1,31 @@
+tomix conversion gain, active power and LO feedthrough
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../circuits/tomix.spice
+
+.param vdd=1.2
+.param prf_dbm=-30
+
+* SUPPLY AND ENABLE
+vsup vdd 0 {vdd}
+venb enb 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+xinv en enb vdd 0 sg13g2_inv_1
+
+.include ../benches/drive.inc
+
+.control
+set num_threads=1
+tran 2p 300n 240n 4p
+linearize v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) vsup#branch
+let vrf = v(rfp) - v(rfn)
+let vif = v(ifp) - v(ifn)
+let vdd = v(vdd)
+let isup = vsup#branch
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata conversion.data vrf vif vdd isup
+.endc
+.end
