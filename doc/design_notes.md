@@ -101,13 +101,14 @@ sizes), the sinks' V_DSsat and three 50 mV margins add up to more than the suppl
 pair from 60 to 120 um, the sinks from 200 to 300 um (and the mirror input with them) and the
 quad from 32 to 64 um. The pair's gm grew with it, and over the whole change the schematic's
 conversion gain rose by 1.1 to 1.3 dB (`runs/schematic.txt` against the earlier sign-off run).
-The pair still misses its 50 mV at ss, 1.08 V and 85 C (14.0 mV, and -2.3 mV with bcs
-passives, `runs/crossings.txt`). VQG stops about 95 mV below VDD there, because the PMOS that
-feeds the rail leaves saturation, and a wider feed PMOS (six instead of three times the CT mirror)
-moved VQG by less than 10 mV in a scratch run. In the ss_cold mismatch run on the extracted core
-the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV (`runs/mismatch.txt`), so the
-margin at 1.08 V is thin at ss. The temperature sweep at the tt process shows the same edge: at
-1.08 V the pair keeps 49.7 mV at 55 C and 39.7 mV at 85 C (`runs/temperature.txt`).
+The pair still missed its 50 mV at ss, 1.08 V and 85 C (14.0 mV, and -2.3 mV with bcs
+passives). VQG stopped about 95 mV below VDD there, because the PMOS that fed the rail left
+saturation, and a wider feed PMOS (six instead of three times the CT mirror) moved VQG by less than
+10 mV in a scratch run. In the ss_cold mismatch run on the extracted core the sinks kept 46.5 to
+69.5 mV and the pair 47.5 to 60.9 mV, so the margin at 1.08 V was thin at ss. The temperature
+sweep at the tt process showed the same edge: at 1.08 V the pair kept 49.7 mV at 55 C and 39.7 mV
+at 85 C. These figures come from the crossings, mismatch and temperature records of that circuit,
+since rerun. The section on hot low supply below closes the case.
 
 ## Output cascodes in the bias gave little
 
@@ -129,11 +130,12 @@ the core as well brought the PTAT sigma to 2.7 %, but its gate charge slowed the
 
 ## The extraction cost more gain than estimated
 
-We expected the extracted core to cost 0.1 to 0.3 dB of conversion gain. The sign-off run gives
+We expected the extracted core to cost 0.1 to 0.3 dB of conversion gain. The sign-off run gave
 0.79, 2.23 and -0.05 dB at tt, ss_cold and ff_hot against 1.39, 2.75 and 0.59 dB on the schematic
-(`runs/schematic.txt`), 0.5 to 0.65 dB. At tt the block rows place 0.05 dB in the transconductor
-(G from 8.87 to 8.82 mS), 0.30 dB in the quad (current gain from 0.569 to 0.550) and 0.05 dB in
-the loads. The other 0.2 dB is not split out. The ff_hot margin against -2 dB is still near 2 dB.
+(`runs/schematic.txt` before the quad-gate rail changed), 0.5 to 0.65 dB. At tt the block rows
+place 0.05 dB in the transconductor (G from 8.87 to 8.82 mS), 0.30 dB in the quad (current gain
+from 0.569 to 0.550) and 0.05 dB in the loads. The other 0.2 dB is not split out. The ff_hot
+margin against -2 dB is still near 2 dB.
 
 ## The wide-metal measure missed two wide lines side by side
 
@@ -187,19 +189,64 @@ either way and the quad at a tenth of its width did not reach -6 dBm either. The
 gm/ID near 15, so 2/gm is about 145 ohm against Rdeg's 45 ohm, and the pair's moderate inversion
 sets most of the third-order term. The margins are 7 to 9 dB on IIP3 and 9 to 10 dB on P1dB.
 
-The class-A clip follows the sink current, and the model's operating-point check stops the
-bench when the sinks are more than 30 % from 1 mA. A mirror-input slip in tomix_gm (M9 at 60
-instead of 30 um) leaves the sinks at 378 uA at tt, and the model bench stops on its first
-operating point. The release run showed that the faults check counts a row without a figure as
-an error, not as a fail, so that fault is not caught (`runs/release.txt`). It stays in the
-configuration as a listed miss in `signoff/pending`.
+The class-A clip follows the sink current. A mirror-input slip in tomix_gm (M9 at 60 instead of
+30 um) leaves the sinks at 378 uA at tt. The model bench then stopped on its first operating
+point, and the faults check counted the row without a figure as an error, so that fault was not
+caught. The section on the model bench below says how it now reaches the model.
 
-The model fault that moves a figure is a slip in the quad-gate rail's feed in tomix_term: xm5 at
-48 instead of 96 um. VQG falls from 1057 to 812 mV at tt and the pair's margin at the LO crossing
-to -78 mV (scratch headroom run on the patched copy). The model's transconductor run holds the
-quad at its crossing and reads G at 6.57 mS, while inside the switching mixer the pair gives
-7.74 mS, so the model's gain misses the whole mixer's by 1.06 to 2.22 dB at the three corners and
-model_gain fails (scratch runs of the model decks on the patched netlist, not kept). The
-transistor rows on conversion gain still pass. The pair_margin row catches it as well. The
-model cannot represent a pair that is in triode only near the crossing, and model_gain is the
-row that says so.
+The model fault that moved a figure was first a slip in the quad-gate rail's feed in tomix_term:
+xm5 at 48 instead of 96 um. VQG fell from 1057 to 812 mV at tt and the pair's margin at the LO
+crossing to -78 mV (scratch headroom run on the patched copy). The model's transconductor run
+holds the quad at its crossing and read G at 6.57 mS, while inside the switching mixer the pair
+gave 7.74 mS, so the model's gain missed the whole mixer's by 1.06 to 2.22 dB at the three corners
+and model_gain failed (scratch runs of the model decks on the patched netlist, not kept). The
+transistor rows on conversion gain still passed. The model cannot represent a pair that is in
+triode only near the crossing, and model_gain is the row that says so. Once the rail became a
+follower (below), the feed's width no longer set VQG, and the fault moved to the QX follower xm8
+drawn at 1 instead of 100 um. VQG falls from 1064 to 818 mV at tt, the pair sits 74 mV inside
+triode at the crossing, and the model's gain misses the whole mixer's by 1.22 and 2.85 dB at tt
+and ss_cold (scratch headroom and model runs on the patched copy, not kept).
+
+## The pair ran out of headroom at hot low supply
+
+At 1.08 V and 85 C the pair kept 39.7 mV at the tt process, 28.8 mV at ss and -2.1 mV at ss with
+bcs passives on the extracted core, while the quad kept 105 to 187 mV. A probe of the schematic at
+the three corners and the five hot low-supply crossings (scratch runs, not kept) showed why: the
+PMOS that fed VQG from the CT mirror sat in triode at every corner, tt included (143 mV across it
+against a V_DSsat of 198 mV), so VQG was set by the feed's triode curve and not by the quad replica
+below it. At 1.08 V it stopped 90 to 130 mV below VDD, and the pair's drain one quad V_GS lower.
+
+Three attempts, each run at the three corners and the five crossings in scratch copies (not kept):
+- The quad and its replica at L = 0.18 um, whose threshold is about 45 mV lower. The pair at ss
+  with bcs passives rose only to 25 mV, because the replica moved down with the quad, and the
+  quad's current gain fell by 2 to 7 %.
+- QX from a source follower, stiff against the replica's current, with a feed three to five times
+  the replica's current and the quad at L = 0.15 to 0.18 um. The pair at ss with bcs passives
+  reached 57 to 69 mV, but the quad at ff, 1.08 V, 85 C fell to 75 to 63 mV. A mirrored feed's
+  ceiling is soft, so it starves the replica at ss, where VQG must come closest to the supply, and
+  not at ff, and every change moved one crossing against the other.
+- A flipped voltage follower. This is the present circuit.
+
+VQG is now one PMOS V_SG (xm6) above QX, and the pass device xm5 has only xm6's 46 uA to carry,
+so its gate is pulled down as far as needed and VQG comes within 16 to 19 mV of a 1.08 V supply
+at ss. QX is a long-channel V_GS below the centre tap, so the pair keeps its own V_GS less that one
+across it. The quad stays at L = 0.13 um and the drawn core is unchanged. The loop has 82 to 111
+degrees of phase margin where it regulates, and no gain where VQG rests on the supply
+(`runs/vqg_loop.txt`). The margins at the crossings are in `runs/crossings.txt` and in the
+crossings configuration's rows.
+
+The first follower drew 484 uA in power-down at ff_hot. With CT and QX clamped low, the gate of xm6
+sat at 0 V and joined xm5's gate to the clamped VQG, so xm5 stayed on against the clamp. A PMOS
+header xm10, off in power-down, now feeds xm5. The long-channel follower xm8 then leaked 1.4 uA
+from VDD with its gate at 0 V, so its drain moved behind the same header. Power-down current at
+ff_hot is 0.52 uA (scratch power_down runs, and `runs/schematic.txt`).
+
+## The model bench stopped on a slipped bias
+
+The model bench stopped on the first operating point whose sink current lay more than 30 % from
+1 mA. A bench that stops gives no figure, and the faults check counted the mirror-width slip as an
+error and not as a catch (the release run on commit 197c0c8). The bench now prints the
+sink current farthest from 1 mA over its four block runs as a figure, which the row model_bias
+holds within 700 to 1300 uA, and goes on to every other figure. On the slipped copy it prints
+378, 304 and 501 uA and a P1dB of -11.1, -13.1 and -9.2 dBm at tt, ss_cold and ff_hot (scratch
+model runs on the patched copy, not kept), so the entry aimed at p1db stays a listed miss.
