@@ -226,7 +226,7 @@ runs/release.txt:
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run signoff/$$config.toml --release -v > build/release/$$config.log 2>&1; \
 		printf '\n$$ %s\n' "$(SIGNOFF) run signoff/$$config.toml --release -v" >> $@.tmp; \
-		grep -E "^(PASS|FAIL|OPEN) |^        fail |^figures:|^SIGNOFF" build/release/$$config.log >> $@.tmp || exit 1; \
+		grep -E "^(PASS|FAIL|OPEN) |^        (fail|error) |^figures:|^SIGNOFF" build/release/$$config.log >> $@.tmp || exit 1; \
 	done
 	printf '\nFigures of signoff/tomix.toml by corner, from its spec/values.csv:\n' >> $@.tmp
 	awk -F, 'NR>1 {printf "%s %s %s %s\n", $$1, $$2, $$3, $$4}' build/signoff/tomix/spec/values.csv >> $@.tmp

@@ -74,8 +74,8 @@ The bias has a zero-current solution. Every block run prints the sink current of
 
 ## Limits
 
-- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.43 to 0.75 dB above the two-tone.
-- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.19 to 0.26 dB above the whole mixer's at the three corners.
-- A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the VQG fault shows.
+- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.43 to 0.92 dB above the two-tone (`runs/model_iip3.txt`).
+- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.22 to 0.29 dB above the whole mixer's at the three corners (`runs/model_iip3.txt`).
+- A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the fault in the quad-gate rail's reference shows.
 - The noise figure's harmonic weights are those of a square LO, and the quad's switching noise is a share of its crossing-state noise.
 - LO feedthrough counts the sinks' imbalance and the balanced residue, and leaves out the quad's own offsets.
