@@ -18,7 +18,8 @@ xinv en enb vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-tran 10p 330n 0 4p
+* 23 windows of 10 ns follow EN, so a wake-up of up to 220 ns still has a settled final window.
+tran 10p 250n 0 4p
 linearize v(en) v(ifp) v(ifn) v(vdd)
 let ven = v(en)
 let vif = v(ifp) - v(ifn)
