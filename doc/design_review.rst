@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand and reported only faults they could show. A second reading
 of the plan and the specification added case S1. Once the first circuit had landed, the layout,
 model and corners plan was reviewed again by one reviewer with the landed benches, which added
-L1 to L5. The table keeps each finding with the test or run that now covers it. Runs named
+L1 to L5. The plan of the gain step, the hot low-supply headroom and the model's operating point
+was reviewed once more with the landed circuit, which added G1 to G5. G4 and G5 are closed here,
+and G1 to G3 belong to the gain step, which is not built yet. The table keeps each finding with the test or run that now covers it. Runs named
 ``runs/NAME.txt`` are made by ``make review``, ``make crossings``, ``make mismatch`` and ``make
 schematic``, and hold the commands that produced them. Review runs simulate every block from its
 schematic with estimated wire loads. The sign-off run is ``signoff run signoff/tomix.toml -v``,
@@ -27,10 +29,11 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - serious
      - Minimum-length footers switched by EN under the follower sinks, the LO tail and their
        mirror inputs. NMOS mirror gates and CT clamp to VSS, PMOS mirror gates to VDD, VQG
-       clamps to VSS. The off-device table at ff_hot gives 361 nA in all, with the gm stack at
-       133 nA, the follower stacks at 31 nA, the LO tail at 16 nA and the CT driver at 54 nA
+       clamps to VSS, and a PMOS header opens the quad-gate rail's pass device and follower.
+       The off-device table at ff_hot gives 462 nA in all, with the gm stack at 133 nA, the
+       follower stacks at 31 nA, the LO tail at 16 nA and the CT driver at 54 nA
        (``runs/leakage.txt``). The gm stack grew with the wider pair and sinks.
-     - ``power_down`` at ff_hot (row ``pd_current``, 0.36 uA in the sign-off run),
+     - ``power_down`` at ff_hot (row ``pd_current``, 0.52 uA in the sign-off run),
        ``runs/leakage.txt``, ``runs/device_leakage.txt``, and ``power_down`` at the crossings
        (``runs/crossings.txt``).
    * - R2
@@ -55,15 +58,15 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        quad enters triode and shunts the load.
      - serious
      - The reference holds I x R_L within 0.32 to 0.35 V at the three corners. The quad-gate
-       rail no longer sits at VDD (see L3), so the quad keeps 179 mV of margin at ff_hot
-       (``runs/schematic.txt``) and at least 111 mV at every crossing.
+       rail no longer sits at VDD (see L3 and G5), so the quad keeps 226 mV of margin at ff_hot
+       (``runs/schematic.txt``) and at least 97 mV at every crossing (``runs/crossings.txt``).
      - Row ``quad_margin`` (50 mV), ``runs/crossings.txt``, ``runs/mismatch.txt``,
-       ``conversion`` at ff_hot, row ``iip3`` of the model at ff_hot (+3.06 dBm).
+       ``conversion`` at ff_hot, row ``iip3`` of the model at ff_hot (+3.13 dBm).
    * - R5
      - Sinks in triode at ss_cold would let the pair current follow CT instead of the mirror.
      - moderate
      - Sinks near IC = 1 at L = 0.5 um, V_DS set by the CT replica (see S1 and L4). At ss_cold
-       the sinks sit 61 mV above their V_DSsat and the pair 53 mV (``runs/schematic.txt``). CT
+       the sinks sit 65 mV above their V_DSsat and the pair 110 mV (``runs/schematic.txt``). CT
        stepped by 30 mV still moves the sink current by 1.7 to 2.5 % (``runs/ct_step.txt``),
        so the 1 % set in the review is not met. The lv NMOS has gds/ID near 0.7 per volt even
        at L = 1 um, so a longer sink does not help, and a cascode has no headroom. Open.
@@ -73,7 +76,7 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - serious
      - A class-A PMOS CT driver, 1:10 mirrors into 300 um2 of sink gate. The driver gives 0.66 mA at
        tt and 0.53 mA at ss_cold (``runs/op_probe.txt``). At ss_cold CT reaches 98 % of its
-       final value 77 ns after EN, IB_GM 22 ns and IB_SF 18 ns (``runs/wake_probe.txt``). The
+       final value 75 ns after EN, IB_GM 22 ns and IB_SF 19 ns (``runs/wake_probe.txt``). The
        gain is within 1 dB of final 60 ns after EN at ss_cold (row ``wake_up``).
      - ``wake_up`` at every corner, ``runs/wake_probe.txt``, ``start_up``.
    * - R7
@@ -82,19 +85,20 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - Static start-up in tomix_bias that injects while the core is below about half its
        working current, in DC too, and is cut off in power-down. A plain ``.op`` and one started
        from the zero-current node voltages land on the same sink current at every corner
-       (922, 837 and 1094 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
-     - ``runs/op_start.txt``, and the model bench, which prints the sink current of every
-       block run and stops when it lies more than 30 % from 1 mA.
+       (922, 840 and 1091 uA at tt, ss_cold and ff_hot, ``runs/op_start.txt``).
+     - ``runs/op_start.txt``, and row ``model_bias``, which holds the sink current of every
+       block run of the model within 30 % of 1 mA (G4).
    * - R8
      - Once tomix_gm is drawn, a schematic-only Rdeg slip would not reach the model.
      - moderate
      - ``layout/tomix_gm.py`` takes every size, Rdeg's included, from ``circuits/tomix_gm.spice``,
        so a slip in the schematic reaches the extraction that the model simulates. A slip of
-       M9's width cuts the sink current to 378 uA, and the model bench stops on it, which the
-       faults check counts as an error (a listed miss). A slip of the VQG feed in tomix_term,
-       which stays schematic, moves the model's gain by more than 1 dB.
-     - The [[fault]] entries ``tests/faults/term_vqg_feed.patch`` (fails ``spec:model_gain``)
-       and ``tests/faults/gm_mirror_width.patch`` (``build = "make gds"``, listed in
+       M9's width cuts the sink current to 378 uA, which row ``model_bias`` catches (G4). A slip
+       of the QX follower in tomix_term, which stays schematic, moves the model's gain by more
+       than 1 dB.
+     - The [[fault]] entries ``tests/faults/term_qx_follower.patch`` (fails
+       ``spec:model_gain``) and ``tests/faults/gm_mirror_width.patch`` (``build = "make gds"``,
+       one entry failing ``spec:model_bias`` and one aimed at ``spec:p1db`` listed in
        ``signoff/pending``).
    * - R9
      - At -30 dBm per tone a loose transient prints numerical error as intermodulation.
@@ -112,7 +116,7 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - The class-A clip point of the pair was misstated.
      - minor
      - Corrected in the plan, clip near -5.9 dBm. The model clips the transconductor at twice
-       the sink current, and its P1dB is -8.81 to -6.50 dBm, 0.12 to 0.16 dB below a power sweep
+       the sink current, and its P1dB is -8.88 to -6.41 dBm, 0.06 to 0.16 dB below a power sweep
        of the transistors.
      - Row ``p1db`` of the model, ``runs/model_p1db.txt``.
    * - S1
@@ -121,8 +125,8 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        pair's or the sinks' margin at ss_cold.
      - serious
      - The replica sink is an rppd of about 340 ohm, so the sinks' V_DS never rests on two
-       current sources in series. With the CT current cascoded (L4) the sinks' V_DS is 178,
-       222 and 272 mV at ss_cold, tt and ff_hot (``runs/schematic.txt``).
+       current sources in series. With the CT current cascoded (L4) the sinks' V_DS is 182,
+       222 and 268 mV at ss_cold, tt and ff_hot (``runs/schematic.txt``).
      - Row ``sink_margin``, ``runs/ct_step.txt``, ``runs/mismatch.txt``.
    * - L1
      - The headroom rows read device probes inside tomix_gm and tomix_quad, which find nothing
@@ -147,24 +151,55 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - 8 mismatch samples at ff_hot put the quad up to 24.5 mV into triode, with 8.9 mV of margin
        at nominal.
      - serious
-     - VQG comes from a quad replica stacked on a copy of the CT current in an rppd, so the
-       pair's drain sits near 0.5 V and the extra supply goes to the quad. The quad is twice as
-       wide. The quad now keeps 179 mV at ff_hot and 138 to 218 mV over 8 samples there on the
-       extracted core (``runs/mismatch.txt``), and the ``quad_margin`` row is raised to 50 mV.
+     - VQG no longer sits at VDD. It first came from a quad replica stacked on a copy of the CT
+       current in an rppd, and now from a flipped voltage follower over a reference a
+       long-channel V_GS below CT (G5), so the pair's drain sits near 0.5 V and the extra supply
+       goes to the quad. The quad is twice as wide. The quad now keeps 226 mV at ff_hot and 199
+       to 263 mV over 8 samples there on the extracted core (``runs/mismatch.txt``), and the
+       ``quad_margin`` row is raised to 50 mV.
      - Row ``quad_margin``, ``runs/mismatch.txt`` (8 samples at ff_hot, extracted core).
    * - L4
      - The sinks leave saturation at ss, 1.08 V and 85 C (-6.2 mV) and keep 29 mV at ss_cold,
        because the CT replica's drop followed the supply and not the sinks' V_DSsat.
      - moderate
      - The CT current is cascoded and raised, and the pair, sinks and quad are wider, so the
-       stack fits at 1.08 V. No feedback loop was added, so there is no phase-margin row. The
-       sinks keep at least 51 mV at every corner and crossing. Over 8 samples at ss_cold they
-       keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV (``runs/mismatch.txt``), so two samples
-       fall just short of 50 mV there. The 1 % bar of the 30 mV CT step is still open (R5).
-     - Row ``sink_margin``, ``runs/crossings.txt``, ``runs/mismatch.txt``.
+       stack fits at 1.08 V. The sinks keep at least 57 mV at every corner and crossing. Over 8
+       samples at ss_cold they keep 51.7 to 73.3 mV and the pair 104.8 to 120.7 mV
+       (``runs/mismatch.txt``), so every sample keeps 50 mV there, as it does at ff_hot. The
+       1 % bar of the 30 mV CT step is still open (R5).
+     - Row ``sink_margin`` in both configurations, ``runs/crossings.txt``,
+       ``runs/mismatch.txt``.
    * - L5
      - An IIP3 from the pair and the IF buffer alone reads 1.1 dB optimistic.
      - moderate
      - The model fits the quad's and the IF path's third-order terms from their own runs. Its
-       IIP3 is 0.43 to 0.75 dB above the two-tone at the three corners, within the stated 1 dB.
+       IIP3 is 0.43 to 0.92 dB above the two-tone at the three corners, within the stated 1 dB.
      - Row ``iip3`` of the model, ``runs/model_iip3.txt``.
+   * - G4
+     - With M9 at 60 um the sinks carry 378, 304 and 501 uA at tt, ss_cold and ff_hot, yet the
+       transconductor alone compresses at -10.6, -12.3 and -9.1 dBm, above -17 dBm. Once the
+       model bench goes on past a wrong operating point, the entry aimed at p1db is not caught.
+       Before, the bench stopped, which the faults check counts as an error.
+     - moderate
+     - The bench prints the sink current farthest from 1 mA over its four block runs, which
+       row ``model_bias`` holds within 700 to 1300 uA, and goes on to every other figure. The
+       entry aimed at p1db stays a listed miss with the P1dB it gives (-11.1, -13.0 and -9.3 dBm), and a
+       second entry of the same patch aimed at ``model_bias`` catches the slip.
+     - The two [[fault]] entries of ``tests/faults/gm_mirror_width.patch`` in CI, row
+       ``model_bias``.
+   * - G5
+     - ``at`` on supply and temperature keeps each corner's passives, so no row reached ss with
+       bcs passives at 1.08 V and 85 C, where the pair kept -2.1 mV on the extracted core. At
+       the tt process it kept 39.7 mV there. The mirrored feed of VQG sat in triode at every
+       corner and left VQG 90 to 130 mV below a 1.08 V supply.
+     - moderate
+     - The locked configuration ``signoff/tomix_crossings.toml`` holds the three headroom rows
+       at the five hot low-supply crossings. VQG comes from a flipped voltage follower one PMOS
+       V_SG above QX, which is a long-channel V_GS below CT, so VQG reaches within 16 to 19 mV
+       of a 1.08 V supply at ss (design notes, The pair ran out of headroom at hot low supply).
+       At the five crossings the sinks keep at least 56.7 mV, the pair 59.1 mV and the quad
+       76.9 mV on the extracted core, and every sample of 8 at ss_cold and ff_hot keeps 50 mV
+       (``runs/mismatch.txt``). The rail's loop has 82 to 111 degrees of phase margin
+       where it regulates (``runs/vqg_loop.txt``).
+     - The headroom rows of ``signoff/tomix_crossings.toml``, ``runs/crossings.txt``,
+       ``runs/mismatch.txt``, row ``vqg_ringing``, ``runs/vqg_loop.txt``.

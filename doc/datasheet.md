@@ -1,6 +1,6 @@
 # tomix datasheet
 
-tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.6 mW, and reaches its final gain within 60 ns of EN rising.
+tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.3 mW, and reaches its final gain within 60 ns of EN rising.
 
 Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared tail: the two sources are joined only by Rdeg, and each source has its own NMOS sink of about 1 mA, so the bias current and the headroom do not depend on Rdeg. The topology follows "A low-power down-conversion Gilbert mixer built on a differential transconductor whose ac and dc current paths are isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), section 2.
 
@@ -11,7 +11,7 @@ Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared
                                             |
  RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
            |
-          term: 2x50R rppd, centre tap CT, quad-gate rail VQG
+          term: 2x50R rppd, centre tap CT, quad-gate rail VQG from a flipped voltage follower
  EN ------ bias: beta multiplier, start-up, power-down switches
 ```
 
@@ -40,41 +40,52 @@ The transconductor, the quad and the loads are drawn. The bias, termination, LO 
 | IF frequency | | 100 | | MHz |
 | IF load, differential | | 1 kohm, 0.5 pF | | |
 
-The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors).
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors). The saturation margins of sinks, pair and quad are also held at the five hot low-supply crossings, all at 1.08 V and 85 C: the tt process, ss with wcs and with bcs passives, and ff with bcs and with wcs passives.
 
 ## Electrical characteristics
 
 Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
 
-- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 (`runs/release.txt`), which met every row;
+- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release runs `signoff run signoff/tomix.toml --release` and `signoff run signoff/tomix_crossings.toml --release` of 2026-12-25 (`runs/release.txt`), which met every row;
 - model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
 - schematic: every block from its schematic (`runs/schematic.txt`).
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, input pins to IF load | at least -2 | -0.05 | 0.79 | 2.23 | dB | extracted |
-| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.60 | | 1.16 | dB | extracted |
-| IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.34 | | dBm | extracted, tt only |
-| IIP3 | at least -6 | 0.83 | 1.92 | 3.06 | dBm | model |
-| Input P1dB | at least -17 | -8.81 | -7.65 | -6.50 | dBm | model |
-| SSB noise figure, estimate from block .noise | at most 22 | 14.3 | 16.0 | 17.3 | dB | model |
-| Model gain against the whole-chain transient | at most 0.5 | 0.19 | 0.26 | 0.26 | dB | model and extracted |
+| Voltage conversion gain, input pins to IF load | at least -2 | 0.02 | 0.78 | 2.15 | dB | extracted |
+| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.47 | | 1.03 | dB | extracted |
+| IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.33 | | dBm | extracted, tt only |
+| IIP3 | at least -6 | 0.74 | 1.91 | 3.13 | dBm | model |
+| Input P1dB | at least -17 | -8.88 | -7.66 | -6.41 | dBm | model |
+| SSB noise figure, estimate from block .noise | at most 22 | 14.2 | 16.0 | 17.3 | dB | model |
+| Model gain against the whole-chain transient | at most 0.5 | 0.22 | 0.26 | 0.29 | dB | model and extracted |
 | Wake-up, EN to gain within 1 dB of final | at most 200 | 40 | 40 | 60 | ns | extracted |
 | Reference start-up, EN step and supply ramp | at most 200 | 119.5 | 123.5 | 126.5 | ns | schematic (tomix_bias is not drawn) |
-| Power-down supply current | at most 2 | | | 0.36 | uA | extracted, ff_hot only |
-| Active power | at most 10.5 | | 8.63 | | mW | extracted, tt only |
-| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -66.1 | | dBm | extracted, tt |
-| LO feedthrough, sinks' 3-sigma imbalance | | -61.4 | -60.7 | -59.0 | dBm | model, the model bench of `runs/model_iip3.txt` |
+| Power-down supply current | at most 2 | | | 0.52 | uA | extracted, ff_hot only |
+| Active power | at most 10.5 | | 8.33 | | mW | extracted, tt only |
+| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -65.6 | | dBm | extracted, tt |
+| LO feedthrough, sinks' 3-sigma imbalance | | -61.3 | -60.7 | -59.0 | dBm | model, the model bench of `runs/model_iip3.txt` |
+| Saturation margin of the sinks, corners and crossings | at least 50 | 56.7 | 78.2 | 96.6 | mV | extracted |
+| Saturation margin of the pair, corners and crossings | at least 50 | 59.1 | 123.3 | 123.8 | mV | extracted |
+| Saturation margin of the quad at the LO crossing, corners and crossings | at least 50 | 76.9 | 223.8 | 227.4 | mV | extracted |
+
+The saturation margins at the five hot low-supply crossings, from `signoff/tomix_crossings.toml`:
+
+| Margin (mV) | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| Sinks | 63.7 | 56.7 | 57.3 | 71.0 | 65.2 |
+| Pair | 88.4 | 89.7 | 59.1 | 78.3 | 84.6 |
+| Quad at the LO crossing | 89.3 | 118.9 | 105.5 | 76.9 | 117.3 |
 
 The IIP3 and P1dB of the model are held against the transistors in `runs/model_iip3.txt` and `runs/model_p1db.txt` (`make model-records`), with a stated tolerance of 1 dB:
 
 | Corner | IIP3, model | IIP3, two-tone | P1dB, model | P1dB, power sweep |
 |---|---|---|---|---|
-| tt | 1.92 | 1.34 | -7.65 | -7.49 |
-| ss_cold | 0.83 | 0.08 | -8.81 | -8.65 |
-| ff_hot | 3.06 | 2.62 | -6.50 | -6.39 |
+| tt | 1.91 | 1.33 | -7.66 | -7.50 |
+| ss_cold | 0.74 | -0.18 | -8.88 | -8.82 |
+| ff_hot | 3.13 | 2.71 | -6.41 | -6.28 |
 
-The model's IIP3 is 0.4 to 0.75 dB optimistic, and its gain 0.2 to 0.26 dB, for the reasons given in the design notes under The model against the transistors.
+The model's IIP3 is 0.4 to 0.9 dB optimistic, and its gain 0.2 to 0.3 dB, for the reasons given in the model's equations under Limits (`doc/model.md`).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the model folds the transconductor's `.noise` at both sidebands of the first, third and fifth LO harmonics with square-wave weights, and counts the quad's noise at its crossing for the share of the LO period that it spends there.
 
@@ -106,8 +117,7 @@ Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at t
 
 ## Unmet and listed
 
-- The pair's saturation margin misses its 50 mV at ss, 1.08 V and 85 C: 14.0 mV, and -2.3 mV with bcs passives (`runs/crossings.txt`). At the tt process and 1.08 V it keeps 49.7 mV at 55 C and 39.7 mV at 85 C (`runs/temperature.txt`). It stands in `signoff/pending` with these figures.
-- In the mismatch run at ss_cold, outside CI, the sinks keep 46.5 to 69.5 mV and the pair 47.5 to 60.9 mV, so a sample or two falls just short of 50 mV (`runs/mismatch.txt`).
 - A 30 mV step of CT moves the sink current by 1.7 to 2.5 %, against the design review's 1 % (`runs/ct_step.txt`).
 - The noise figure is an estimate from block `.noise`, not a simulation of noise in a switching circuit.
-- Of the two planted faults that test the model, the mirror-width slip stops the model bench without a figure, which the faults check does not count as caught. It is listed in `signoff/pending`.
+- The mirror-width slip, one of the planted faults that test the model, leaves the transconductor compressing above the P1dB limit, so its entry aimed at p1db is not caught. It is listed in `signoff/pending`, and a second entry of the same slip, aimed at the model's sink-current row, is caught.
+- The switched Rdeg for a second gain step, which the specification names as later work, is not built.

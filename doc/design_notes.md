@@ -248,5 +248,6 @@ The model bench stopped on the first operating point whose sink current lay more
 error and not as a catch (the release run on commit 197c0c8). The bench now prints the
 sink current farthest from 1 mA over its four block runs as a figure, which the row model_bias
 holds within 700 to 1300 uA, and goes on to every other figure. On the slipped copy it prints
-378, 304 and 501 uA and a P1dB of -11.1, -13.1 and -9.2 dBm at tt, ss_cold and ff_hot (scratch
-model runs on the patched copy, not kept), so the entry aimed at p1db stays a listed miss.
+378, 305 and 499 uA and a P1dB of -11.1, -13.0 and -9.3 dBm at tt, ss_cold and ff_hot (the
+fault's model runs in the release run, `runs/release.txt`), so the entry aimed at p1db stays a
+listed miss.
