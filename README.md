@@ -17,14 +17,16 @@ isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), s
                                             |
  RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
            |                                                                          1k || 0.5p load
-          term: 2x50R rppd, CT from an M5 replica over an rppd, VQG one quad V_GS above about 0.5 V
+          term: 2x50R rppd, CT from an M5 replica over an rppd, VQG from a flipped voltage follower
  EN ------ bias: beta multiplier, start-up, power-down switches --> IB_GM IB_CT IB_LO IB_SF, PD
 ```
 
-The headroom at 1.08 V is shared out by two replicas in tomix_term. CT is an M5 replica's V_GS
-above an rppd drop, which puts the sinks' drains 0.18 to 0.27 V above ground. VQG is a quad
-replica's V_GS above about 0.5 V, which puts the pair's drain near 0.5 V at every supply, so the
-extra supply at 1.32 V goes to the quad and not to the pair.
+The headroom at 1.08 V is shared out in tomix_term. CT is an M5 replica's V_GS above an rppd
+drop, which puts the sinks' drains 0.18 to 0.27 V above ground. QX lies a long-channel V_GS below
+CT, so the pair keeps its own V_GS less that one across it, which grows with its overdrive. VQG is
+regulated one PMOS V_SG above QX by a flipped voltage follower, whose pass device carries only the
+follower's 46 uA, so VQG can come within 20 mV of a 1.08 V supply where the stack needs it, and
+the extra supply at 1.32 V goes to the quad and not to the pair.
 
 ## Results
 
@@ -35,87 +37,112 @@ blocks from their schematics with the top level's estimated wire loads. The mode
 each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
 figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25
 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
-(`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because the faults
-check did not count the mirror-width fault as caught: the model bench stops on it without a
-figure. The model fault is now a slip of the quad-gate rail's feed, which moves the model's gain,
-and the mirror-width fault stays as a listed miss in `signoff/pending` (design notes, Rdeg sets
-less of IIP3 than planned). The three cell configurations gave SIGNOFF PASS.
+(`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because a release
+allows no open item and the mirror-width fault aimed at p1db is a listed miss in
+`signoff/pending` (design notes, The model bench stopped on a slipped bias). The same slip is
+caught by the model_bias row. The three cell configurations and the crossings configuration gave
+SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.79 | 2.75 / 2.23 | 0.59 / -0.05 |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.14 to 1.64 / 0.60 to 1.16 | | |
-| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.77 / 1.34 | | |
-| IIP3, model (dBm) | at least -6 | 1.92 | 0.83 | 3.06 |
-| Input P1dB, model (dBm) | at least -17 | -7.65 | -8.81 | -6.50 |
-| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.3 | 17.3 |
-| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.19 | 0.24 |
+| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.78 | 2.70 / 2.15 | 0.66 / 0.02 |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.09 to 1.70 / 0.47 to 1.03 | | |
+| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.76 / 1.33 | | |
+| IIP3, model (dBm) | at least -6 | 1.91 | 0.74 | 3.13 |
+| Input P1dB, model (dBm) | at least -17 | -7.66 | -8.88 | -6.41 |
+| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.2 | 17.3 |
+| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.29 | 0.22 |
+| Sink current in the model's block runs (uA), own row | 700 to 1300 | 922.5 | 840.0 | 1090.9 |
 | Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
-| Power-down supply current (uA) | at most 2 | | | 0.37 / 0.36 |
-| Active power (mW) | at most 10.5 | 8.63 / 8.63 | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -65.0 / -66.1 | | |
-| Sink saturation margin (mV), own row | at least 50 | 77.7 / 77.7 | 61.3 / 61.3 | 100.1 / 100.1 |
-| Pair saturation margin (mV), own row | at least 50 | 116.8 / 117.0 | 52.6 / 52.7 | 166.2 / 166.4 |
-| Quad margin at the LO crossing (mV), own row | at least 50 | 229.1 / 230.8 | 270.8 / 272.4 | 178.6 / 180.3 |
+| Power-down supply current (uA) | at most 2 | | | 0.52 / 0.52 |
+| Active power (mW) | at most 10.5 | 8.33 / 8.33 | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -56.6 / -65.6 | | |
+| Sink saturation margin (mV), own row | at least 50 | 78.2 / 78.2 | 64.9 / 64.9 | 96.6 / 96.6 |
+| Pair saturation margin (mV), own row | at least 50 | 123.2 / 123.3 | 109.9 / 110.0 | 123.6 / 123.8 |
+| Quad margin at the LO crossing (mV), own row | at least 50 | 222.2 / 223.8 | 208.7 / 210.4 | 225.7 / 227.4 |
+| Quad-gate rail overshoot after a 10 uA step (%), own row | at most 10 | 1.24 | 0.0 | 0.77 |
+
+The headroom rows are held again at the five hot low-supply crossings, 1.08 V and 85 C, in the
+locked configuration `signoff/tomix_crossings.toml`, on the same extracted core. The figures are
+from its release run in `runs/release.txt`:
+
+| Margin (mV), limit at least 50 | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| Sinks | 63.7 | 56.7 | 57.3 | 71.0 | 65.2 |
+| Pair | 88.4 | 89.7 | 59.1 | 78.3 | 84.6 |
+| Quad at the LO crossing | 89.3 | 118.9 | 105.5 | 76.9 | 117.3 |
 
 The model is held against the transistors outside CI (`make model-records`): its IIP3 is 0.43 to
-0.75 dB above the two-tone at the three corners (`runs/model_iip3.txt`) and its P1dB 0.12 to
+0.92 dB above the two-tone at the three corners (`runs/model_iip3.txt`) and its P1dB 0.06 to
 0.16 dB below a stepped power sweep (`runs/model_p1db.txt`), both within the stated 1 dB.
 
 The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
 headroom rows are operating points, which the capacitance-only extraction moves only through
-the resistor strips of the drawn loads.
+the resistor strips of the drawn loads. The quad-gate rail is in tomix_term, which stays
+schematic, so its row has one figure. At 1.08 V the rail rests on the supply and its loop has no
+gain there. Where it regulates, its loop has 82 to 111 degrees of phase margin at the three
+corners and the crossings (`runs/vqg_loop.txt`, `make review`).
 
 Each drawn cell has its own configuration with one row on that block alone, loaded by its real
 neighbours. Its limit is the least value with which the rest of the chain, as measured on the
-schematic, still gives -2 dB at every corner. The figures are from `signoff run
-signoff/CELL.toml -v` of 2026-12-25, schematic figures from `signoff sim ... --schematic`.
+schematic, still gives -2 dB at every corner. The figures are from the release run, schematic
+figures from `signoff sim ... --schematic`.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tomix_gm | G at 2.4 GHz (mS), schematic / extracted | at least 6.91 | 8.87 / 8.82 | 8.92 / 8.88 | 9.31 / 9.27 |
-| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.569 / 0.550 | 0.587 / 0.573 | 0.546 / 0.525 |
+| tomix_gm | G at 2.4 GHz (mS), schematic / extracted | at least 6.91 | 8.87 / 8.83 | 9.06 / 9.02 | 9.27 / 9.23 |
+| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.549 | 0.581 / 0.566 | 0.551 / 0.531 |
 | tomix_load | differential impedance at 100 MHz (ohm), schematic / extracted | 595 to 805 | 692 / 688 | 748 / 743 | 636 / 632 |
 
 The crossings of supply, temperature and passives against transistors were run once outside
-CI (`make crossings`, `runs/crossings.txt`). Every block works there and the sinks and quad keep
-their 50 mV. The pair does not at ss, 1.08 V and 85 C (14.0 mV, and -2.3 mV with bcs passives),
-which is listed in `signoff/pending`.
+CI on the schematic (`make crossings`, `runs/crossings.txt`). Every block works there, and the
+sinks keep at least 57 mV, the pair 59 mV and the quad 97 mV.
 
 Eight mismatch samples on the extracted core at ss_cold and ff_hot are in `runs/mismatch.txt`
-(`make mismatch`). At ff_hot the quad keeps 138 to 218 mV and the gain is -0.27 to 0.29 dB. At
-ss_cold the gain is 2.15 to 2.55 dB, but the sinks keep only 46.5 to 69.5 mV and the pair 47.5
-to 60.9 mV, so a sample or two falls just short of 50 mV there.
+(`make mismatch`). Every sample keeps 50 mV on every margin at both corners. At ss_cold the sinks
+keep 51.7 to 73.3 mV, the pair 104.8 to 120.7 mV and the quad 193.7 to 229.5 mV, and the gain is
+1.95 to 2.31 dB. At ff_hot the quad keeps 198.6 to 263.5 mV and the gain is -0.32 to 0.32 dB.
+
+The conversion bench starts from the enabled operating point and measures from 50 to 70 ns. On
+the extracted core it agrees with its earlier form, which raised EN at 5 ns and measured from
+250 to 300 ns, within 0.001 dB of gain, 0.43 dB of LO feedthrough near -104 dBm and 0.001 mW of
+power at the three corners (`make conversion-short`, `runs/conversion_short.txt`).
 
 The two-tone bench was checked once outside CI on the schematic (`runs/two_tone_floor.txt`).
 With one tone the IM3 bins hold -118 dBc, against -51.5 dBc of real IM3 at -24 dBm per tone.
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
-slope, and the IIP3 moves from 1.77 to 1.79 dBm.
+slope, and the IIP3 moves from 1.76 to 1.79 dBm.
 
-`.ci/run` on a clean clone with an empty HOME took 26 min 38 s on 8 cores on 2026-12-25
-(commit 7ca25fb), with the figures above. Its verdicts were SIGNOFF OPEN for tomix, whose only
-open item is the listed mirror-width fault, and SIGNOFF PASS for each cell. The wall time of
-each configuration, and of each bench in the main one with up to eight runs sharing the cores,
-was:
+`.ci/run` on a clean clone with an empty HOME took 22 min 7 s on 8 cores on 2026-12-25 (commit
+b205174), with the figures above. Its verdicts were SIGNOFF OPEN for tomix, whose only open item
+is the listed mirror-width fault, and SIGNOFF PASS for the crossings and each cell. The clone has
+no lock beside it, so its lock check was N/A there, and `signoff lock` passes in the checkout.
+The wall time of each configuration, and of each bench in the main one with up to eight runs
+sharing the cores, was:
 
 | Configuration or bench | Runs | Wall time |
 |---|---|---|
-| `signoff/tomix.toml`, rows | | 998 s |
-| `signoff/tomix.toml`, faults (start-up, VQG feed, mirror width) | | 434 s |
-| conversion | 3 corners and 8 samples | 353 to 395 s each |
-| two_tone | tt | 375 s |
-| wake_up | 3 corners | 392 to 398 s each |
-| model | 3 corners | 208 to 217 s each |
-| power_down | ff_hot | 165 s |
+| `signoff/tomix.toml`, rows | | 587 s |
+| `signoff/tomix.toml`, faults (start-up, QX follower, mirror width twice) | | 555 s |
+| conversion | 3 corners and 8 samples | 92 to 113 s each |
+| two_tone | tt | 472 s |
+| wake_up | 3 corners | 350 to 369 s each |
+| model | 3 corners | 244 to 252 s each |
+| power_down | ff_hot | 212 s |
+| vqg_step | 3 corners | 82 to 98 s each |
 | start_up, headroom | 3 corners each | under 3 s each |
-| `signoff/tomix_gm.toml`, whole | | 12 s |
-| `signoff/tomix_quad.toml`, whole, with its layout fault | | 126 s |
-| `signoff/tomix_load.toml`, whole | | 9 s |
+| `signoff/tomix_crossings.toml`, whole | | 4 s |
+| `signoff/tomix_gm.toml`, whole | | 14 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 127 s |
+| `signoff/tomix_load.toml`, whole | | 11 s |
 
-The model fault reruns the model bench at every corner, which is most of the faults' time.
+The conversion runs now start from the enabled operating point and the wake-up run ends at
+250 ns, which took the rows from 998 s in the previous CI run to 587 s. The two-tone and wake-up runs are now the longest path of the rows. Each fault runs its
+row at every corner on a quarter of the cores, so the three model reruns set the faults' time.
+CI is above its aim of 20 minutes by about 2 minutes.
 
-Build, rule measurement and the pytest suite take about a minute together.
+Build, rule measurement and the pytest suite take about half a minute together.
 
 ## Layout
 
@@ -152,14 +179,15 @@ bash .ci/run                                                     # builds, tests
 
 `.ci/run` installs what it uses and runs `make check`, the test command: it rebuilds the gm/ID
 tables and checks them against the committed ones, draws the three cells, measures their rules,
-runs the pytest suite, runs `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the main one,
+the hot low-supply crossings and one for each drawn cell) and prints `signoff/pending`.
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
-them: `make review`, `make crossings`, `make mismatch`, `make schematic`, `make model-records`
-(the model beside the transistors), `make sweeps` (blockers, dynamic range, temperature and
-supply, with their plots in `doc/`) and `make release` (`signoff run --release` on every
-configuration). Use `-j8`.
+them: `make review` (with the quad-gate rail's loop gain), `make crossings`, `make mismatch`,
+`make schematic`, `make model-records` (the model beside the transistors), `make sweeps`
+(blockers, dynamic range, temperature and supply, with their plots in `doc/`), `make
+conversion-short` (the conversion bench beside its earlier form) and `make release` (`signoff
+run --release` on every configuration). Use `-j8`.
 
 ## Ports
 
@@ -182,7 +210,7 @@ configuration). Use `-j8`.
 | `model/` | the model's block decks |
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
 | `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
-| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits, the drawn core and headroom rows that the main and crossings configurations share (`signoff/shared/`), and the pending list |
 | `review/`, `runs/` | review decks and their recorded runs |
 | `doc/` | datasheet, model equations, review table, design notes, the layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
 | `tests/` | pytest suite, planted faults |
