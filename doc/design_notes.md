@@ -251,3 +251,10 @@ holds within 700 to 1300 uA, and goes on to every other figure. On the slipped c
 378, 305 and 499 uA and a P1dB of -11.1, -13.0 and -9.3 dBm at tt, ss_cold and ff_hot (the
 fault's model runs in the release run, `runs/release.txt`), so the entry aimed at p1db stays a
 listed miss.
+
+## A fault that could not run was missing from the release record
+
+The first release run on the follower rail reported the QX follower fault as an error, because
+its patch still named xm8's drain VDD after the power-down header moved it to VS. The release
+record keeps only the failing items of each check, so the error did not show in it. The patch now
+applies to the present circuit, and the record keeps error items as well (`make release`).
