@@ -30,8 +30,6 @@ build/review/model/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/model/%.txt: RUN_FLAGS := --samples 0
 build/review/extracted/%.txt: RUN_CONFIG := review/extracted.toml
 build/review/extracted/%.txt: RUN_FLAGS := --samples 0
-build/review/signoff/%.txt: RUN_CONFIG := $(CONFIG)
-build/review/signoff/%.txt: RUN_FLAGS := --samples 0
 build/review/loop/%.txt: RUN_CONFIG := review/loop.toml
 build/review/loop/%.txt: RUN_FLAGS := --samples 0
 
@@ -174,7 +172,7 @@ POWER_TOLERANCE_MW := 0.01
 
 conversion-short: runs/conversion_short.txt
 
-runs/conversion_short.txt: $(foreach corner,$(ALL_CORNERS),build/review/signoff/conversion.$(corner).txt \
+runs/conversion_short.txt: $(foreach corner,$(ALL_CORNERS),build/review/model/conversion.$(corner).txt \
 		build/review/extracted/conversion_enable.$(corner).txt)
 	$(collect)
 	$(PYTHON) -m tomix.sweeps compare --tolerance $(CONVERSION_GAIN_TOLERANCE_DB) conversion.cg_db conversion_enable.cg_db $@ | tee -a $@
