@@ -12,7 +12,10 @@
 vsup vdd 0 {vdd}
 venb enb 0 0
 xinv en enb vdd 0 sg13g2_inv_1
-xbias vdd 0 en pd ib_gm ib_ct ib_lo ib_sf tomix_bias
+.param low_gain=0
+vgainb gainb 0 {vdd*low_gain}
+xinvg gain gainb vdd 0 sg13g2_inv_1
+xbias vdd 0 en gain pd gs ib_gm ib_ct ib_lo ib_sf tomix_bias
 xterm vdd 0 rfp rfn ib_ct pd vqg tomix_term
 xlobuf vdd 0 vqg lop lon lqp lqn ib_lo pd tomix_lobuf
 xifbuf vdd 0 ifxp ifxn ifp ifn ib_sf pd tomix_ifbuf

@@ -10,4 +10,10 @@ rlop lop 0 50
 rlon lon 0 50
 rif ifp ifn 1k
 cif ifp ifn 0.5p
-xdut vdd 0 en rfp rfn lop lon ifp ifn tomix
+
+* GAIN
+* High selects the main step; low_gain=1 selects the low-gain step.
+.param low_gain=0
+vgainb gainb 0 {vdd*low_gain}
+xinvg gain gainb vdd 0 sg13g2_inv_1
+xdut vdd 0 en gain rfp rfn lop lon ifp ifn tomix

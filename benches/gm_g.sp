@@ -21,7 +21,7 @@ rlop lop 0 50
 rlon lon 0 50
 
 * CORE WITH AMMETERS BETWEEN THE BLOCKS
-xgm 0 rfp rfn dpg dng ib_gm pd tomix_gm
+xgm 0 rfp rfn dpg dng ib_gm pd gs tomix_gm
 vdp dpg dp 0
 vdn dng dn 0
 xquad dp dn lqp lqn ifxp ifxn 0 tomix_quad

@@ -23,7 +23,7 @@ rlon losn lon 50
 * RF CURRENT INTO THE COMMON SOURCES
 * The sinks carry the dc. The pair's drains are high-impedance, so the injected current flows
 * into the quad.
-xgm 0 rfp rfn dpj dnj ib_gm pd tomix_gm
+xgm 0 rfp rfn dpj dnj ib_gm pd gs tomix_gm
 irfp dpj 0 sin(0 {irf} 2.4g)
 irfn dnj 0 sin(0 {-irf} 2.4g)
 vdp dpj dp 0

@@ -10,7 +10,7 @@ tomix_bias start-up from EN and from a supply ramp
 vsa vdda 0 {vdd}
 vina ina 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xinva ena ina vdda 0 sg13g2_inv_1
-xbiasa vdda 0 ena pda gma cta loa sfa tomix_bias
+xbiasa vdda 0 ena vdda pda gsa gma cta loa sfa tomix_bias
 vgma gma gmda 0
 xgma gmda gmda 0 0 sg13_lv_nmos w=7u l=0.5u ng=2
 xcgma gma 0 cap_cmim w=25.8u l=25.8u
@@ -22,7 +22,7 @@ xcta cta cta vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8
 vsb vddb 0 pwl(0 0 20n 0 120n {vdd})
 vinb inb 0 0
 xinvb enb inb vddb 0 sg13g2_inv_1
-xbiasb vddb 0 enb pdb gmb ctb lob sfb tomix_bias
+xbiasb vddb 0 enb vddb pdb gsb gmb ctb lob sfb tomix_bias
 vgmb gmb gmdb 0
 xgmb gmdb gmdb 0 0 sg13_lv_nmos w=7u l=0.5u ng=2
 xcgmb gmb 0 cap_cmim w=25.8u l=25.8u

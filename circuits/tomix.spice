@@ -7,12 +7,12 @@
 .include tomix_lobuf.spice
 .include tomix_ifbuf.spice
 
-.subckt tomix VDD VSS EN RFP RFN LOP LON IFP IFN
+.subckt tomix VDD VSS EN GAIN RFP RFN LOP LON IFP IFN
 
 * BLOCKS
-xbias VDD VSS EN PD IB_GM IB_CT IB_LO IB_SF tomix_bias
+xbias VDD VSS EN GAIN PD GS IB_GM IB_CT IB_LO IB_SF tomix_bias
 xterm VDD VSS RFP RFN IB_CT PD VQG tomix_term
-xgm VSS RFP RFN DP DN IB_GM PD tomix_gm
+xgm VSS RFP RFN DP DN IB_GM PD GS tomix_gm
 xquad DP DN LQP LQN IFXP IFXN VSS tomix_quad
 xload VDD VSS IFXP IFXN tomix_load
 xlobuf VDD VSS VQG LOP LON LQP LQN IB_LO PD tomix_lobuf
@@ -36,4 +36,5 @@ xw13 IB_LO VSS cparasitic c=15f
 xw14 IB_SF VSS cparasitic c=15f
 xw15 VQG VSS cparasitic c=20f
 xw16 PD VSS cparasitic c=40f
+xw17 GS VSS cparasitic c=20f
 .ends tomix

@@ -1,10 +1,17 @@
-.subckt tomix_bias VDD VSS EN PD IB_GM IB_CT IB_LO IB_SF
+.subckt tomix_bias VDD VSS EN GAIN PD GS IB_GM IB_CT IB_LO IB_SF
 
 * ENABLE INVERTERS
 xpdn PD EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1           ; drives 0.1 pF of clamp gates outside
 xpdp PD EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xenn ENI PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; internal enable, light load
 xenp ENI PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* GAIN INVERTERS
+* Static CMOS on the supply, so GS holds in power-down too and draws no current in either state.
+xgn GB GAIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xgp GB GAIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+xgsn GS GB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1          ; 0.2 pF of switch gate in under 1 ns
+xgsp GS GB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * NMOS FOOTER
 * Every NMOS source of the core and mirrors returns through this switch. Long-L NMOS

@@ -1,5 +1,5 @@
 * RF transconductor with isolated ac and dc paths
-.subckt tomix_gm VSS RFP RFN DP DN IB_GM PD
+.subckt tomix_gm VSS RFP RFN DP DN IB_GM PD GS
 
 * PAIR
 * Minimum L for fT. 120 um holds V_DSsat near 0.18 V at 85 C, which the 1.08 V hot case needs,
@@ -8,9 +8,21 @@ xm5 DP RFP SP VSS sg13_lv_nmos w=120u l=0.13u ng=24
 xm6 DN RFN SN VSS sg13_lv_nmos w=120u l=0.13u ng=24
 
 * DEGENERATION
-* The sources are joined only here, so Rdeg carries the signal and no dc.
-* 45 ohm trades IIP3 (+3 dBm at tt) for gain margin at ss_cold.
-xrdeg SP SN VSS rppd w=5u l=0.72u b=0
+* The sources are joined only here, so Rdeg carries the signal and no dc. SP and SN rest at one
+* dc level, so neither path below carries current in either step and GAIN never moves the bias.
+* Alone, Rdeg_low sets the low-gain step. Near 800 ohm, because the source nodes' few tenths of a
+* pF bypass it at 2.4 GHz: 270 ohm stepped 4.3 dB there, and beyond 800 ohm the step barely grows.
+xrdeg SP SN VSS rppd w=1u l=2.83u b=0
+
+* GAIN-STEP SHUNT
+* In the main step the shunt brings Rdeg back to the 51 ohm of the single-step design (45 ohm
+* drawn, plus the rppd ends), trimmed at tt on the extracted cell. The switch sits at the shunt's
+* ac midpoint, so its terminals swing only by i R_on / 2. Its width is the step's trade: R_on is
+* 13 ohm at ss_cold, a fifth of the shunt, and every wider switch adds source capacitance that
+* the low-gain step cannot afford (300 um stepped 4.2 dB at ss_cold).
+xrsp SP SA VSS rppd w=10u l=0.635u b=0
+xm11 SA GS SB VSS sg13_lv_nmos w=120u l=0.13u ng=24
+xrsn SB SN VSS rppd w=10u l=0.635u b=0
 
 * SINKS
 * Near IC = 1 for a low V_DSsat, 1:10 from the mirror input

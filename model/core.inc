@@ -3,9 +3,11 @@
 * quad and load. Each deck adds its own RF, LO and stimulus.
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xbias vdd 0 en pd ib_gm ib_ct ib_lo ib_sf tomix_bias
+.param low_gain=0
+vgain gain 0 {vdd*(1-low_gain)}
+xbias vdd 0 en gain pd gs ib_gm ib_ct ib_lo ib_sf tomix_bias
 xterm vdd 0 rfp rfn ib_ct pd vqg tomix_term
-xgm 0 rfp rfn dpg dng ib_gm pd tomix_gm
+xgm 0 rfp rfn dpg dng ib_gm pd gs tomix_gm
 vdp dp dpg 0
 vdn dn dng 0
 xquad dp dn lqp lqn ifqp ifqn 0 tomix_quad
@@ -37,3 +39,4 @@ xw13 ib_lo 0 cparasitic c=15f
 xw14 ib_sf 0 cparasitic c=15f
 xw15 vqg 0 cparasitic c=20f
 xw16 pd 0 cparasitic c=40f
+xw17 gs 0 cparasitic c=20f

@@ -11,7 +11,9 @@ tomix sink current against a 30 mV step of the pair gate bias
 vsup vdd 0 {vdd}
 venb enb 0 0
 xinv en enb vdd 0 sg13g2_inv_1
-xbias vdd 0 en pd ib_gm ib_ct ib_lo ib_sf tomix_bias
+vgainb gainb 0 0
+xinvg gain gainb vdd 0 sg13g2_inv_1
+xbias vdd 0 en gain pd gs ib_gm ib_ct ib_lo ib_sf tomix_bias
 xterm vdd 0 ctp ctn ib_ct pd vqg tomix_term
 rctp ctp 0 1g
 rctn ctn 0 1g
@@ -20,7 +22,7 @@ rsf ib_sf 0 5k
 
 * PAIR GATES FROM A PROBE SOURCE
 vct ct 0 0.8
-xgm 0 ct ct dp dn ib_gm pd tomix_gm
+xgm 0 ct ct dp dn ib_gm pd gs tomix_gm
 xquad dp dn vqg vqg ifxp ifxn 0 tomix_quad
 xload vdd 0 ifxp ifxn tomix_load
 

@@ -15,8 +15,10 @@ rrfn rfn 0 1g
 rlop lop 0 50
 rlon lon 0 50
 rif ifp ifn 1k
+vgainb gainb 0 0
+xinvg gain gainb vdd 0 sg13g2_inv_1
 
-xdut vdd 0 en rfp rfn lop lon ifp ifn tomix
+xdut vdd 0 en gain rfp rfn lop lon ifp ifn tomix
 
 .control
 set num_threads=1

@@ -12,7 +12,9 @@ tomix IF load and follower gain at 100 MHz
 vsup vdd 0 {vdd}
 venb enb 0 0
 xinv en enb vdd 0 sg13g2_inv_1
-xbias vdd 0 en pd ib_gm ib_ct ib_lo ib_sf tomix_bias
+vgainb gainb 0 0
+xinvg gain gainb vdd 0 sg13g2_inv_1
+xbias vdd 0 en gain pd gs ib_gm ib_ct ib_lo ib_sf tomix_bias
 xload vdd 0 ifxp ifxn tomix_load
 xifbuf vdd 0 ifxp ifxn ifp ifn ib_sf pd tomix_ifbuf
 iqp ifxp 0 dc 1m ac 0.5m
