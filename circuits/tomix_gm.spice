@@ -12,7 +12,9 @@ xm6 DN RFN SN VSS sg13_lv_nmos w=120u l=0.13u ng=24
 * dc level, so neither path below carries current in either step and GAIN never moves the bias.
 * Alone, Rdeg_low sets the low-gain step. Near 800 ohm, because the source nodes' few tenths of a
 * pF bypass it at 2.4 GHz: 270 ohm stepped 4.3 dB there, and beyond 800 ohm the step barely grows.
-xrdeg SP SN VSS rppd w=1u l=2.83u b=0
+* Two equal halves in parallel, one either side of the shunt, so the layout is its own mirror image
+xrdeg SP SN VSS rppd w=0.5u l=2.86u b=0
+xrdeg2 SP SN VSS rppd w=0.5u l=2.86u b=0
 
 * GAIN-STEP SHUNT
 * In the main step the shunt brings Rdeg back to the 51 ohm of the single-step design (45 ohm

@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 import kit
@@ -7,6 +9,11 @@ CELL = "tomix_gm"
 # KIT RULES (um)
 VIA_SIDE = 0.01             # Metal1 side enclosure of Via1
 ACTIV_SPACE = 0.21
+POLY_SPACE = 0.18
+METAL1_SPACE = 0.18
+WIDE_METAL1_SPACE = 0.22    # Metal1 beside a line over 0.3 um
+CONT_ACTIV = 0.14           # gate contact to Activ
+RES_SPACE = 0.3             # rppd implant and blocks to the switch's Activ
 WIDE_METAL_SPACE = 0.24     # Metal2 beside a line over 0.39 um
 MIN_FINGER = 0.3            # the PCells draw narrower fingers without contacts
 FINGER_STEP = 0.01
@@ -26,6 +33,9 @@ IB_STRAP = 0.5
 VSS_BAR = 1.0
 DG_RAIL = 0.5
 PD_PAD = (0.5, 1.0)
+GS_PAD = (1.0, 0.5)
+GS_TRACK = 0.3
+GS_STUB = 0.5               # Metal2 under the GS via stack, long enough for its least area
 DUMMY_TIE = 0.5
 MARGIN = 1.0                # devices to the tap ring
 TAP = 1.0                   # tap ring width, square ptap1 tiles
@@ -35,11 +45,15 @@ EXPECTED = {
     "xm5": ("sg13_lv_nmos", ["DP", "RFP", "SP", "VSS"]),
     "xm6": ("sg13_lv_nmos", ["DN", "RFN", "SN", "VSS"]),
     "xrdeg": ("rppd", ["SP", "SN", "VSS"]),
+    "xrdeg2": ("rppd", ["SP", "SN", "VSS"]),
     "xm7": ("sg13_lv_nmos", ["SP", "IB_GM", "VSS", "VSS"]),
     "xm8": ("sg13_lv_nmos", ["SN", "IB_GM", "VSS", "VSS"]),
     "xm9": ("sg13_lv_nmos", ["DG", "IB_GM", "VSS", "VSS"]),
     "xrs": ("rppd", ["IB_GM", "DG", "VSS"]),
     "xm10": ("sg13_lv_nmos", ["IB_GM", "PD", "VSS", "VSS"]),
+    "xrsp": ("rppd", ["SP", "SA", "VSS"]),
+    "xm11": ("sg13_lv_nmos", ["SA", "GS", "SB", "VSS"]),
+    "xrsn": ("rppd", ["SB", "SN", "VSS"]),
 }
 
 
@@ -92,6 +106,14 @@ if size["xm7"][2] != size["xm8"][2]:
     raise SystemExit(f"{CELL}: M7 and M8 need the same ng to alternate")
 if size["xm10"][2] != 1:
     raise SystemExit(f"{CELL}: M10 is drawn as one finger, the schematic asks ng={size['xm10'][2]}")
+switch_fingers = int(devices["xm11"].get("ng", 1))
+if switch_fingers % 2:
+    raise SystemExit(f"{CELL}: M11 is drawn as two mirrored halves, the schematic asks ng={switch_fingers}")
+size["xm11"] = split("xm11", switch_fingers // 2)
+for first, second in (("xrsp", "xrsn"), ("xrdeg", "xrdeg2")):
+    if any(devices[first][key] != devices[second][key] for key in ("w", "l")):
+        raise SystemExit(f"{CELL}: {first} and {second} are drawn as mirror images and need equal sizes, "
+                         f"the schematic asks {devices[first]} and {devices[second]}")
 
 # DEVICES
 
@@ -104,6 +126,8 @@ variants = kit.pcells({
     "tomix_gm_clamp": nmos(size["xm10"], 1),
     "tomix_gm_rdeg": rppd("xrdeg"),
     "tomix_gm_rs": rppd("xrs"),
+    "tomix_gm_switch": nmos(size["xm11"], switch_fingers // 2),
+    "tomix_gm_shunt": rppd("xrsp"),
     "tomix_gm_tap": ("ptap1", {"w": kit.um(TAP * 1e-6), "l": kit.um(TAP * 1e-6)}),
 })
 
@@ -188,10 +212,14 @@ def place_row(roles, variant_of, abut):
 
 
 # PAIR ROW
-# Two-finger units sharing their drain, M5 and M6 alternating, so that the row is its own mirror
-# image with M5 and M6 exchanged. Drains rise to DP and DN; gates and sources drop to the rails below.
+# Two-finger units sharing their drain, M5 and M6 alternating in twos, so that the row is its own
+# mirror image with M5 and M6 exchanged. Units alternating singly put SP beside SN at every unit
+# edge, and the extra 22 fF between them cut the low-gain step by 0.5 dB at 2.4 GHz. Drains rise to
+# DP and DN; gates and sources drop to the rails below.
 
-pair_roles = ["dummy"] + ["xm5", "xm6"] * size["xm5"][2] + ["dummy"]
+left_half = [("xm5", "xm5", "xm6", "xm6")[index % 4] for index in range(size["xm5"][2])]
+right_half = [{"xm5": "xm6", "xm6": "xm5"}[role] for role in reversed(left_half)]
+pair_roles = ["dummy"] + left_half + right_half + ["dummy"]
 pair_row = place_row(pair_roles, {"dummy": "tomix_gm_pair_p", "xm5": "tomix_gm_pair_p",
                                   "xm6": "tomix_gm_pair_n"}, abut=False)
 shift = kit.snap(-(pair_row[-1].x + pair_row[-1].width) / 2)
@@ -201,7 +229,7 @@ for unit in pair_row:
 pair = [unit for unit in pair_row if unit.role != "dummy"]
 pair_height = max(unit.height for unit in pair)
 
-# Top to bottom: DN, DP, row, gate pads, RFP, RFN, SP strap, Rdeg, SN strap.
+# Top to bottom: DN, DP, row, gate pads, RFP, RFN, SP strap, shunt and Rdeg_low, SN strap.
 pad_top = max(unit.poly_bottom for unit in pair) - kit.CONT_POLY + kit.CONT_END
 pad_via_top = pad_top - kit.CONT_END - kit.CONT - PAD_GAP
 pad_bottom = pad_via_top - kit.VIA - kit.VIA_END
@@ -209,15 +237,86 @@ dp_rail = (kit.snap(pair_height + MARGIN), kit.snap(pair_height + MARGIN + RAIL)
 dn_rail = (dp_rail[1] + TRACK_SPACE, dp_rail[1] + TRACK_SPACE + RAIL)
 rfp_rail = (kit.snap(pad_bottom - TRACK_SPACE - RAIL), kit.snap(pad_bottom - TRACK_SPACE))
 rfn_rail = (rfp_rail[0] - TRACK_SPACE - RAIL, rfp_rail[0] - TRACK_SPACE)
+sp_strap = (rfn_rail[0] - TRACK_SPACE - STRAP, rfn_rail[0] - TRACK_SPACE)
 
-# Rdeg stands between the source straps, each of its pads inside one strap.
+# DEGENERATION AND SHUNT
+# The straps, both R_s and the switch are their own image under a half turn about the switch's
+# centre, which exchanges SP and SN, and SA and SB. R_s of SP has its upper pad inside the SP strap
+# and its lower pad in the SA plate, whose strips drop straight into the switch. The switch is two
+# halves with SA outermost on the left and SB on the right. The two halves of Rdeg_low stand on
+# either side, mirror images of each other about the pair's axis.
+
+shunt = variants["tomix_gm_shunt"]
+shunt_low, shunt_high = sorted(kit.boxes(shunt, "Metal1"), key=lambda box: box[0][1])
+shunt_poly = min(box[0][1] for box in kit.boxes(shunt, "GatPoly"))
+(_, shunt_bottom), (_, shunt_top) = shunt.bounding_box()
+shunt_x = kit.snap(-(shunt_low[0][0] + shunt_low[1][0]) / 2)
+shunt_y = kit.snap(sp_strap[0] - shunt_high[0][1])
+
+switch_left = Unit("xm11", "tomix_gm_switch")
+switch_right = Unit("xm11", "tomix_gm_switch")
+switch_left.x = kit.snap(-ACTIV_SPACE / 2 - switch_left.width)
+switch_right.x = kit.snap(ACTIV_SPACE / 2)
+switch_y = kit.floor_grid(min(shunt_y + shunt_poly - POLY_SPACE - BAR - switch_left.poly_top,
+                              shunt_y + shunt_bottom - RES_SPACE - switch_left.height))
+switch_top = switch_y + switch_left.height
+axis = switch_y + switch_left.height / 2
+
+
+def turned(x0, y0, x1, y1):
+    return -x1, 2 * axis - y1, -x0, 2 * axis - y0
+
+
+def with_image(layer, x0, y0, x1, y1):
+    kit.rect(top, layer, x0, y0, x1, y1)
+    kit.rect(top, layer, *turned(x0, y0, x1, y1))
+
+
+sn_strap = (2 * axis - sp_strap[1], 2 * axis - sp_strap[0])
+kit.place(top, shunt, shunt_x, shunt_y)
+kit.place(top, shunt, -shunt_x, 2 * axis - shunt_y, rotation=math.pi)
+for unit in (switch_left, switch_right):
+    unit.y = switch_y
+    kit.place(top, unit.cell, unit.x, unit.y)
+
+strip_count = len(switch_left.strips)
+strip_half = (switch_left.strips[0][1] - switch_left.strips[0][0]) / 2
+sa_strips = ([switch_left.strip(index) for index in range(0, strip_count, 2)]
+             + [switch_right.strip(strip_count - 1 - index) for index in range(1, strip_count, 2)])
+sa_plate = (min(sa_strips) - strip_half, kit.snap(switch_top + METAL1_SPACE), max(sa_strips) + strip_half,
+            shunt_y + shunt_low[1][1])
+with_image("Metal1", *sa_plate)
+for x in sa_strips:
+    with_image("Metal1", x - strip_half, switch_top, x + strip_half, sa_plate[1])
+
+# Gate bars across both halves, contacted beyond the right end on top and the left end below
+poly_left = switch_left.x + switch_left.gates[0][0]
+contact_x = kit.snap(switch_right.x + switch_right.width + CONT_ACTIV + kit.CONT / 2)
+bar = (poly_left, switch_y + switch_left.poly_top, contact_x + kit.CONT / 2 + kit.CONT_POLY,
+       switch_y + switch_left.poly_top + BAR)
+contact_y = kit.snap((bar[1] + bar[3]) / 2)
+gs_pad = (contact_x - kit.CONT / 2 - kit.CONT_POLY, bar[1], bar[2], bar[3])
+with_image("GatPoly", *bar)
+with_image("Cont", contact_x - kit.CONT / 2, contact_y - kit.CONT / 2,
+           contact_x + kit.CONT / 2, contact_y + kit.CONT / 2)
+with_image("Metal1", *gs_pad)
+
+# Rdeg_low halves centred between the straps, a leader from each pad to its strap
 rdeg = variants["tomix_gm_rdeg"]
 low_pad, high_pad = sorted(kit.boxes(rdeg, "Metal1"), key=lambda box: box[0][1])
-sp_strap = (rfn_rail[0] - TRACK_SPACE - STRAP, rfn_rail[0] - TRACK_SPACE)
-rdeg_x = kit.snap(-(low_pad[0][0] + low_pad[1][0]) / 2)
-rdeg_y = kit.snap(sp_strap[0] - high_pad[0][1])
+(rdeg_left, rdeg_bottom), (rdeg_right, _) = rdeg.bounding_box()
+rdeg_poly = max(box[1][0] for box in kit.boxes(rdeg, "GatPoly"))
+rdeg_x = kit.floor_grid(min(-gs_pad[2] - WIDE_METAL1_SPACE - high_pad[1][0],
+                            -bar[2] - POLY_SPACE - rdeg_poly,
+                            -(switch_right.x + switch_right.width) - RES_SPACE - rdeg_right))
+rdeg_y = kit.snap(axis - (low_pad[0][1] + high_pad[1][1]) / 2)
 kit.place(top, rdeg, rdeg_x, rdeg_y)
-sn_strap = (rdeg_y + low_pad[1][1] - STRAP, rdeg_y + low_pad[1][1])
+kit.place(top, rdeg, -rdeg_x, rdeg_y, rotation=math.pi, x_reflection=True)
+for x0, y0, x1, y1 in ((rdeg_x + high_pad[0][0], rdeg_y + high_pad[1][1], rdeg_x + high_pad[1][0], sp_strap[1]),
+                       (rdeg_x + low_pad[0][0], sn_strap[0], rdeg_x + low_pad[1][0], rdeg_y + low_pad[0][1])):
+    kit.rect(top, "Metal1", x0, y0, x1, y1)
+    kit.rect(top, "Metal1", -x1, y0, -x0, y1)
+gap_bottom = min(sn_strap[0], 2 * axis - shunt_y - shunt_top, rdeg_y + rdeg_bottom)
 
 for unit in pair:
     drain_rail, gate_rail, source_strap = {"xm5": (dp_rail, rfp_rail, sp_strap),
@@ -227,10 +326,12 @@ for unit in pair:
     riser(drain, unit.y, dn_rail[1])
     via_at(top, "Via2", drain, sum(drain_rail) / 2)
 
+    # Only SN crosses the gap. SP risers carried down beside them to the SN strap, as in the
+    # single-step cell, put 17 fF more between SP and SN and cut the low-gain step by 0.4 dB.
     for index in (0, 2):
         source = unit.strip(index)
         strip_via(source, unit.y, unit.top)
-        riser(source, sn_strap[0], unit.top)
+        riser(source, source_strap[0], unit.top)
         via_at(top, "Via1", source, sum(source_strap) / 2)
 
     gate_contact(unit, below=True)
@@ -249,8 +350,8 @@ for rail in (dp_rail, dn_rail):
     kit.rect(top, "Metal3", min(drains) - RAIL / 2, rail[0], max(drains) + RAIL / 2, rail[1])
 for rail in (rfp_rail, rfn_rail):
     kit.rect(top, "Metal3", min(gates) - RAIL / 2, rail[0], max(gates) + RAIL / 2, rail[1])
-core_left = min(min(sources) - CONNECTOR / 2, rdeg_x + low_pad[0][0])
-core_right = max(max(sources) + CONNECTOR / 2, rdeg_x + low_pad[1][0])
+core_left = min(min(sources) - CONNECTOR / 2, rdeg_x + rdeg_left)
+core_right = max(max(sources) + CONNECTOR / 2, -rdeg_x - rdeg_left)
 
 # SINK ROW
 # M7 and M8 alternate with M9 in the middle, again a mirror image with M7 and M8 exchanged.
@@ -265,9 +366,8 @@ mirror = [unit for unit in sink_row if unit.role == "xm9"]
 shift = kit.snap(-(mirror[0].x + mirror[-1].x + mirror[-1].width) / 2)
 sink_height = max(unit.height for unit in sink_row)
 
-# Top to bottom under Rdeg: SN rail, SP rail, row, IB_GM strap, VSS bar, DG rail.
-sn_rail = (kit.snap(min(sn_strap[0], rdeg_y + rdeg.bounding_box()[0][1]) - ROW_SPACE - STRAP),
-           kit.snap(min(sn_strap[0], rdeg_y + rdeg.bounding_box()[0][1]) - ROW_SPACE))
+# Top to bottom under the SN strap: SN rail, SP rail, row, IB_GM strap, VSS bar, DG rail.
+sn_rail = (kit.snap(gap_bottom - ROW_SPACE - STRAP), kit.snap(gap_bottom - ROW_SPACE))
 sp_rail = (sn_rail[0] - TRACK_SPACE - STRAP, sn_rail[0] - TRACK_SPACE)
 sink_y = kit.snap(sp_rail[0] - ROW_SPACE - sink_height)
 for unit in sink_row:
@@ -323,6 +423,19 @@ kit.rect(top, "Metal1", core_left, sn_strap[0], sn_right, sn_strap[1])
 for rail in (sp_rail, sn_rail):
     kit.rect(top, "Metal3", min(rising[0] - CONNECTOR / 2, sp_left), rail[0],
              max(rising[-1] + CONNECTOR / 2, sn_right), rail[1])
+
+# GS climbs to Metal3 above its contact and leaves the gap on the right, over the upper leader of
+# the right Rdeg_low half, the SN risers and the SN connector, for a pad in the open beyond.
+# Metal1 would short that leader and Metal2 the risers.
+gs_y = kit.snap(gs_pad[3] + kit.VIA / 2 + PAD_GAP)
+kit.rect(top, "Metal1", gs_pad[0], gs_pad[1], gs_pad[2], gs_y + kit.VIA / 2 + kit.VIA_END)
+kit.rect(top, "Metal2", gs_pad[0], gs_y - GS_STUB / 2, gs_pad[2], gs_y + GS_STUB / 2)
+via_at(top, "Via1", contact_x, gs_y)
+via_at(top, "Via2", contact_x, gs_y)
+gs_left = kit.snap(sn_right + TRACK_SPACE)
+gs_port = (gs_left, gs_y - GS_PAD[1] / 2, gs_left + GS_PAD[0], gs_y + GS_PAD[1] / 2)
+kit.rect(top, "Metal3", gs_pad[0], gs_y - GS_TRACK / 2, gs_left, gs_y + GS_TRACK / 2)
+kit.rect(top, "Metal3", *gs_port)
 
 # RS AND CLAMP
 # Rs stands right of the sink row with its lower pad inside the IB_GM strap; DG reaches its
@@ -395,6 +508,7 @@ labels = {
     "RFN": ("Metal3", min(gates), sum(rfn_rail) / 2),
     "IB_GM": ("Metal1", sink_row[1].x + IB_STRAP, sum(ib_strap) / 2),
     "PD": ("Metal1", kit.snap((pd_pad[0] + pd_pad[2]) / 2), pd_pad[3] - PD_PAD[0] / 2),
+    "GS": ("Metal3", kit.snap((gs_port[0] + gs_port[2]) / 2), gs_y),
 }
 if set(labels) != set(ports):
     raise SystemExit(f"{CELL}: the layout labels {sorted(labels)}, the schematic's ports are {sorted(ports)}")
