@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomix.toml
 NGSPICE := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all build tables gds rules test conversion signoff pending check review crossings mismatch schematic model-records sweeps release conversion-short clean
+.PHONY: all build tables gds rules test conversion signoff pending check review crossings mismatch schematic model-records sweeps release conversion-short step-sizing overload clean
 
 all: check
 
@@ -53,6 +53,7 @@ check: build rules test signoff
 
 # REVIEW RUNS
 include review/review.mk
+include review/overload.mk
 
 clean:
 	rm -rf build

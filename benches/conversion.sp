@@ -16,6 +16,11 @@ xinv en enb vdd 0 sg13g2_inv_1
 
 .include drive.inc
 
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 * The post window is 50 to 70 ns, two IF periods after three time constants of the IF coupling

@@ -1,4 +1,4 @@
-tomix headroom at the LO crossing
+tomix headroom at the LO crossing in both gain steps
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -35,33 +35,63 @@ xs8 p6s sg 0 0 sg13_lv_nmos w=300u l=0.5u ng=60
 
 .control
 set num_threads=1
-op
 
-* MARGINS, V_DS - V_DSSAT
-let q1 = v(q1d) - v(q1s) - @n.xq1.nsg13_lv_nmos[vdss]
-let q2 = v(q2d) - v(q1s) - @n.xq2.nsg13_lv_nmos[vdss]
-let q3 = v(q1d) - v(q3s) - @n.xq3.nsg13_lv_nmos[vdss]
-let q4 = v(q2d) - v(q3s) - @n.xq4.nsg13_lv_nmos[vdss]
-let p5 = v(q1s) - v(p5s) - @n.xp5.nsg13_lv_nmos[vdss]
-let p6 = v(q3s) - v(p6s) - @n.xp6.nsg13_lv_nmos[vdss]
-let s7 = v(p5s) - @n.xs7.nsg13_lv_nmos[vdss]
-let s8 = v(p6s) - @n.xs8.nsg13_lv_nmos[vdss]
-let quad_low = (q1 lt q2) ? q1 : q2
-let quad_high = (q3 lt q4) ? q3 : q4
-let quad_margin_mv = 1e3*((quad_low lt quad_high) ? quad_low : quad_high)
-let pair_margin_mv = 1e3*((p5 lt p6) ? p5 : p6)
-let sink_margin_mv = 1e3*((s7 lt s8) ? s7 : s8)
+* BOTH GAIN STEPS
+* The GAIN drive is set here, whatever low_gain says, so each margin is the least of the main
+* step (first operating point) and the low-gain step (second).
+foreach low 0 1
+  let gain_drive = $low * @vsup[dc]
+  alter vgainb dc = $&gain_drive
+  op
 
-* OPERATING POINT
-let sink_ua = 1e6*(@n.xs7.nsg13_lv_nmos[ids] + @n.xs8.nsg13_lv_nmos[ids])/2
-let ir_load_mv = 1e3*(v(vdd) - (v(xdut.ifxp) + v(xdut.ifxn))/2)
-let sink_vds_mv = 1e3*(v(p5s) + v(p6s))/2
-let ct_mv = 1e3*(v(rfp) + v(rfn))/2
-let vqg_mv = 1e3*v(xdut.vqg)
+  * MARGINS, V_DS - V_DSSAT
+  let q1 = v(q1d) - v(q1s) - @n.xq1.nsg13_lv_nmos[vdss]
+  let q2 = v(q2d) - v(q1s) - @n.xq2.nsg13_lv_nmos[vdss]
+  let q3 = v(q1d) - v(q3s) - @n.xq3.nsg13_lv_nmos[vdss]
+  let q4 = v(q2d) - v(q3s) - @n.xq4.nsg13_lv_nmos[vdss]
+  let p5 = v(q1s) - v(p5s) - @n.xp5.nsg13_lv_nmos[vdss]
+  let p6 = v(q3s) - v(p6s) - @n.xp6.nsg13_lv_nmos[vdss]
+  let s7 = v(p5s) - @n.xs7.nsg13_lv_nmos[vdss]
+  let s8 = v(p6s) - @n.xs8.nsg13_lv_nmos[vdss]
+  let quad_low = (q1 lt q2) ? q1 : q2
+  let quad_high = (q3 lt q4) ? q3 : q4
+  let quad = (quad_low lt quad_high) ? quad_low : quad_high
+  let pair = (p5 lt p6) ? p5 : p6
+  let sink = (s7 lt s8) ? s7 : s8
+
+  * OPERATING POINT
+  let sink_ua = 1e6*(@n.xs7.nsg13_lv_nmos[ids] + @n.xs8.nsg13_lv_nmos[ids])/2
+  let ir_load_mv = 1e3*(v(vdd) - (v(xdut.ifxp) + v(xdut.ifxn))/2)
+  let sink_vds_mv = 1e3*(v(p5s) + v(p6s))/2
+  let ct_mv = 1e3*(v(rfp) + v(rfn))/2
+  let vqg_mv = 1e3*v(xdut.vqg)
+  if $low = 0
+    set main = $curplot
+  end
+end
+
+* LEAST OF BOTH STEPS
+let quad_margin_mv = 1e3*(({$main}.quad lt quad) ? {$main}.quad : quad)
+let pair_margin_mv = 1e3*(({$main}.pair lt pair) ? {$main}.pair : pair)
+let sink_margin_mv = 1e3*(({$main}.sink lt sink) ? {$main}.sink : sink)
+
+* SINK CURRENT AGAINST THE MAIN STEP
+let sink_low_ua = sink_ua
+let sink_ua = {$main}.sink_ua
+let bias_shift_pct = 100*abs(sink_low_ua - sink_ua)/sink_ua
+
+* OPERATING POINT OF THE MAIN STEP
+let ir_load_mv = {$main}.ir_load_mv
+let sink_vds_mv = {$main}.sink_vds_mv
+let ct_mv = {$main}.ct_mv
+let vqg_mv = {$main}.vqg_mv
+
 echo "quad_margin_mv = $&quad_margin_mv"
 echo "pair_margin_mv = $&pair_margin_mv"
 echo "sink_margin_mv = $&sink_margin_mv"
 echo "sink_ua = $&sink_ua"
+echo "sink_low_ua = $&sink_low_ua"
+echo "bias_shift_pct = $&bias_shift_pct"
 echo "ir_load_mv = $&ir_load_mv"
 echo "sink_vds_mv = $&sink_vds_mv"
 echo "ct_mv = $&ct_mv"

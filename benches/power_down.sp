@@ -19,6 +19,11 @@ xinv en enb vdd 0 sg13g2_inv_1
 * RF AND LO STAY APPLIED
 .include drive.inc
 
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 tran 100p 620n 0 20p

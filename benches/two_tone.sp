@@ -27,16 +27,27 @@ crfn rfcn rfn 10p
 
 .include lo_load.inc
 
+* TONE POWER FOR THE POST
+* The post takes the power of each tone from this node and checks it against the sources.
+vpower ptone 0 {ptone_dbm}
+
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 * Loose tolerances print numerical error as intermodulation.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8 method=gear
 tran 2p 160n 108n 2p
-linearize v(ifp) v(ifn)
+linearize v(ptone) v(rfsp2) v(rfsn2) v(ifp) v(ifn)
+let ptone_dbm = v(ptone)
+let vsrc = v(rfsp2) - v(rfsn2)
 let vif = v(ifp) - v(ifn)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata two_tone.data vif
+wrdata two_tone.data ptone_dbm vsrc vif
 .endc
 .end

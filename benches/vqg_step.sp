@@ -11,6 +11,11 @@ tomix quad-gate rail, load steps at the LO crossing
 * 10 uA into VQG and then out of it, against the 46 uA that the rail's follower carries
 istep 0 xdut.vqg pwl(0 0 20n 0 20.1n 10u 120n 10u 120.1n -10u)
 
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 option reltol=1e-5 vntol=1e-8

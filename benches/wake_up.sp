@@ -16,6 +16,11 @@ xinv en enb vdd 0 sg13g2_inv_1
 
 .include drive.inc
 
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 * 23 windows of 10 ns follow EN, so a wake-up of up to 220 ns still has a settled final window.

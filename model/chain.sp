@@ -3,6 +3,10 @@ tomix model: whole-chain conversion at -30 dBm, the transistors against which th
 .include $SIGNOFF_NETLIST
 .include $ROOT/model/core.inc
 
+* GAIN STEP
+* The bench runs this deck in each step. This line follows core.inc, and ngspice keeps the last value.
+.param low_gain=$LOW_GAIN
+
 * LO AT 0 DBM FROM 50 OHM PER SIDE
 .param vlo={sqrt(800*1e-3)/2}
 vlop losp 0 sin(0 {vlo} 2.5g)
@@ -18,6 +22,11 @@ rrfp rfsp rfcp 50
 rrfn rfsn rfcn 50
 crfp rfcp rfp 10p
 crfn rfcn rfn 10p
+
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
 
 .control
 set num_threads=1
@@ -35,6 +44,6 @@ let vrf = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 let irf = i(vdp) - i(vdn)
 let iif = i(vip) - i(vin)
-wrdata chain.data vrf vif irf iif
+wrdata $RUN.data vrf vif irf iif
 .endc
 .end

@@ -23,6 +23,11 @@ virf irf 0 pwl(0 0 75n 0 75.1n 20u)
 birfp dpg 0 i = v(env)*v(sink)*sin(2*pi*2.4g*time) + v(irf)/2
 birfn dng 0 i = -v(env)*v(sink)*sin(2*pi*2.4g*time) - v(irf)/2
 
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,4 +1,4 @@
-tomix conversion gain against input power, stepped from -20 to -4 dBm
+tomix conversion gain against input power, stepped from -20 to -4 dBm, or to +2 dBm in the low-gain step
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,12 +15,14 @@ xinv en enb vdd 0 sg13g2_inv_1
 
 * RF FROM 50 OHM PER SIDE IN STEPS
 * -20, -14, -12, -10, -9, -8, -7, -6, -5 and -4 dBm of available power. The first step lasts 30 ns
-* and the others 15 ns, each switched at a zero of the carrier.
+* and the others 15 ns, each switched at a zero of the carrier. In the low-gain step every step
+* after the first lies 6 dB higher, up to +2 dBm, and the first stays the small-signal reference.
 .func vside(p) {sqrt(800*1e-3*pwr(10, p/10))/2}
-venv env 0 pwl(0 {vside(-20)} 30n {vside(-20)} 30.1n {vside(-14)} 45n {vside(-14)} 45.1n {vside(-12)}
-+ 60n {vside(-12)} 60.1n {vside(-10)} 75n {vside(-10)} 75.1n {vside(-9)} 90n {vside(-9)} 90.1n {vside(-8)}
-+ 105n {vside(-8)} 105.1n {vside(-7)} 120n {vside(-7)} 120.1n {vside(-6)} 135n {vside(-6)} 135.1n {vside(-5)}
-+ 150n {vside(-5)} 150.1n {vside(-4)})
+.func vstep(p) {vside(p + 6*low_gain)}
+venv env 0 pwl(0 {vside(-20)} 30n {vside(-20)} 30.1n {vstep(-14)} 45n {vstep(-14)} 45.1n {vstep(-12)}
++ 60n {vstep(-12)} 60.1n {vstep(-10)} 75n {vstep(-10)} 75.1n {vstep(-9)} 90n {vstep(-9)} 90.1n {vstep(-8)}
++ 105n {vstep(-8)} 105.1n {vstep(-7)} 120n {vstep(-7)} 120.1n {vstep(-6)} 135n {vstep(-6)} 135.1n {vstep(-5)}
++ 150n {vstep(-5)} 150.1n {vstep(-4)})
 brfp rfsp 0 v = v(env)*sin(2*pi*2.4g*time)
 brfn rfsn 0 v = -v(env)*sin(2*pi*2.4g*time)
 rrfp rfsp rfcp 50
@@ -29,6 +31,11 @@ crfp rfcp rfp 10p
 crfn rfcn rfn 10p
 
 .include ../benches/lo_load.inc
+
+* SOLVER
+* KLU factors this netlist far faster than the default solver once the shunt switch is off, and
+* moves no figure. Decks that run .noise keep the default, which KLU breaks.
+.options klu
 
 .control
 set num_threads=1

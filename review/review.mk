@@ -110,7 +110,7 @@ runs/two_tone_floor.txt: benches/two_tone.sp benches/lo_load.inc circuits/*.spic
 		    -e "s#^.include lo_load.inc#.include $(CURDIR)/benches/lo_load.inc#" benches/two_tone.sp > $$folder/two_tone.sp; \
 		echo "\$$ (cd $$folder && ngspice -b two_tone.sp) # ptone_dbm=$$power, second tone x$$second" >> $@.tmp; \
 		(cd $$folder && $(NGSPICE_ENV) ngspice -b two_tone.sp > run.log 2>&1) || { tail $$folder/run.log; exit 1; }; \
-		if [ $$second = 0 ]; then measure="floor"; else measure="two_tone --pin-dbm $$power"; fi; \
+		if [ $$second = 0 ]; then measure="floor"; else measure="two_tone"; fi; \
 		echo "\$$ $(PYTHON) -m tomix.post $$measure --dir $$folder" >> $@.tmp; \
 		$(PYTHON) -m tomix.post $$measure --dir $$folder >> $@.tmp || exit 1; \
 	done
@@ -122,10 +122,13 @@ runs/two_tone_floor.txt: benches/two_tone.sp benches/lo_load.inc circuits/*.spic
 # with the whole-chain conversion beside them.
 CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_lv_hot_bcs ff_lv_hot_wcs
 CROSSING_BENCHES := start_up headroom gm_g quad_conv load_z load_ac power_down conversion
+# The gain step on the drawn core, at the same crossings and two of the hot low-supply ones
+STEP_CROSSINGS := $(CROSSINGS) tt_lv_hot ff_lv_hot_bcs
 
 crossings: runs/crossings.txt
 
-runs/crossings.txt: $(call set_runs,crossings,$(CROSSING_BENCHES),$(CROSSINGS))
+runs/crossings.txt: $(call set_runs,crossings,$(CROSSING_BENCHES),$(CROSSINGS)) \
+		$(call set_runs,extracted,gain_step,$(STEP_CROSSINGS))
 	$(collect)
 
 # MISMATCH
@@ -148,10 +151,13 @@ runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headro
 
 # MODEL AGAINST THE TRANSISTORS
 # The model bench beside the two-tone and a stepped power sweep of the extracted core, at the
-# three corners. Each record ends with the comparison and the tolerance it is held to.
+# three corners, in each gain step. One model run prints both steps. In the low-gain step the
+# two-tone runs at -18 dBm per tone, and both transistor runs print their settings before the
+# colon, so those sets match on them. Each record ends with the comparison and the tolerance it
+# is held to.
 MODEL_TOLERANCE_DB := 1.0
 
-model-records: runs/model_iip3.txt runs/model_p1db.txt
+model-records: runs/model_iip3.txt runs/model_p1db.txt runs/model_iip3_low.txt runs/model_p1db_low.txt
 
 runs/model_iip3.txt: $(call set_runs,model,model two_tone,$(ALL_CORNERS))
 	$(collect)
@@ -160,6 +166,21 @@ runs/model_iip3.txt: $(call set_runs,model,model two_tone,$(ALL_CORNERS))
 runs/model_p1db.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_runs,extracted,compression,$(ALL_CORNERS))
 	$(collect)
 	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.p1db_dbm compression.p1db_dbm $@ | tee -a $@
+
+build/review/model_low/%.txt: RUN_CONFIG := $(CONFIG)
+build/review/model_low/%.txt: RUN_FLAGS := --samples 0 --at low_gain=1 --at ptone_dbm=-18
+build/review/model_low/%.txt: run_heading = $(run_bench) $(run_corner) low_gain=[^:]*:
+build/review/extracted_low/%.txt: RUN_CONFIG := review/extracted.toml
+build/review/extracted_low/%.txt: RUN_FLAGS := --samples 0 --at low_gain=1
+build/review/extracted_low/%.txt: run_heading = $(run_bench) $(run_corner) low_gain=[^:]*:
+
+runs/model_iip3_low.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_runs,model_low,two_tone,$(ALL_CORNERS))
+	$(collect)
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.iip3_low_dbm two_tone.iip3_dbm $@ | tee -a $@
+
+runs/model_p1db_low.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_runs,extracted_low,compression,$(ALL_CORNERS))
+	$(collect)
+	$(PYTHON) -m tomix.sweeps compare --tolerance $(MODEL_TOLERANCE_DB) model.p1db_low_dbm compression.p1db_dbm $@ | tee -a $@
 
 # SHORT CONVERSION BENCH
 # The conversion bench, which starts enabled and runs 70 ns, beside its earlier form, which raises
@@ -190,7 +211,7 @@ model_run = build/review/model/model.tt/spec/model/tt
 TEMPERATURES := -40,-10,27,55,85
 SUPPLIES := 1.08,1.2,1.32
 
-sweeps: runs/blocker.txt runs/dynamic_range.txt runs/temperature.txt
+sweeps: runs/blocker.txt runs/dynamic_range.txt runs/temperature.txt runs/gain_steps.txt
 
 runs/blocker.txt runs/dynamic_range.txt: runs/%.txt: build/review/model/model.tt.txt
 	@mkdir -p runs
@@ -209,6 +230,36 @@ runs/temperature.txt: $(CONFIG) model/* benches/headroom.sp circuits/*.spice tom
 	echo '$$ $(PYTHON) -m tomix.sweeps temperature $@ doc/temperature.png build/review/temperature/spec/model/tt_*' >> $@.tmp
 	$(PYTHON) -m tomix.sweeps temperature $@.sweep doc/temperature.png build/review/temperature/spec/model/tt_*; \
 		status=$$?; cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@ && exit $$status
+
+# GAIN AGAINST INPUT POWER
+# Both steps' stepped power sweeps on the extracted core at tt, the transistor runs of the model
+# records
+gain_steps_command = $(PYTHON) -m tomix.sweeps gain_steps --title "extracted core at tt" \
+	build/review/extracted/compression.tt/spec/compression/tt \
+	build/review/extracted_low/compression.tt/spec/compression/tt_low_gain_1.0
+
+runs/gain_steps.txt: build/review/extracted/compression.tt.txt build/review/extracted_low/compression.tt.txt
+	@mkdir -p runs
+	echo '$$ $(gain_steps_command) $@ doc/gain_steps.png' > $@.tmp
+	$(gain_steps_command) $@.sweep doc/gain_steps.png
+	cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@
+
+# GAIN-STEP SWITCH
+# The step at 2.4 GHz and the switch's share of the shunt with the drawn switch and with 80 and
+# 180 um of extra fingers beside it, on the extracted core at the three corners.
+step_sizing_command = $(SIGNOFF) sim review/extracted.toml step_sizing --corner $(1) --at extra_fingers=0,16,36 --samples 0
+
+step-sizing: runs/step_sizing.txt
+
+build/review/step_sizing/%.txt: review/extracted.toml review/step_sizing.sp benches/block.inc circuits/*.spice
+	@mkdir -p $(@D)
+	$(call step_sizing_command,$*) --out $(basename $@) > $@.log 2>&1 || true
+	echo '$$ $(call step_sizing_command,$*)' > $@.tmp
+	grep -E "^step_sizing $* extra_fingers=" $@.log >> $@.tmp || { cat $@.log; exit 1; }
+	mv $@.tmp $@
+
+runs/step_sizing.txt: $(foreach corner,$(ALL_CORNERS),build/review/step_sizing/$(corner).txt)
+	$(collect)
 
 # RELEASE RUNS
 # signoff run --release on every configuration, each with its checks, failures, figures and

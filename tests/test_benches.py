@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -69,3 +70,56 @@ def test_model_sink_area_is_the_schematic_sink():
     for name in ("xm7", "xm8"):
         area = devices[name]["w"] * devices[name]["l"] * 1e12
         assert fit.SINK_AREA_UM2 == pytest.approx(area), f"{name} is {area} um2"
+
+
+# GAIN-STEP AND OVERLOAD DECKS
+# Each record must hold the windows that its post asks for, with a nanosecond to spare for the
+# GAIN inverter's delay.
+
+def deck_lines(path):
+    return [line.split() for line in path.read_text().splitlines() if line.strip()]
+
+
+def tran_stop(lines):
+    (tran,) = [words for words in lines if words[0] == "tran"]
+    return kit.value(tran[2]), kit.value(tran[3])
+
+
+def edge_middles(times):
+    return [(kit.value(a) + kit.value(b)) / 2 for a, b in zip(times[0::2], times[1::2])]
+
+
+def test_step_settle_phases_hold_the_windows():
+    from tomix import post
+    lines = deck_lines(ROOT / "benches" / "step_settle.sp")
+    (wave,) = [words for words in lines if words[:2] == ["alter", "@vgainb[pwl]"]]
+    points = wave[wave.index("[") + 1:wave.index("]")]
+    times = points[0::2]
+    assert points[1::2][:2] == ["0", "0"] and points[1::2][-1] == "0", "GAIN must start and end in the main step"
+    fall, rise = edge_middles(times[1:])
+    stop, _ = tran_stop(lines)
+    needed = post.SETTLE_WINDOWS * post.WAKE_WINDOW_NS * 1e-9 + 1e-9
+    assert rise - fall >= needed
+    assert stop - rise >= needed
+
+
+def test_overload_record_holds_the_windows():
+    from tomix import post
+    lines = deck_lines(ROOT / "review" / "overload.sp")
+    (envelope,) = [words for words in lines if words[0] == "venv"]
+    times = " ".join(envelope[3:]).replace("pwl(", "").split()[0::2]
+    (end,) = edge_middles(times[1:])
+    stop, start = tran_stop(lines)
+    assert start <= end - post.WINDOW
+    assert stop - end >= post.RECOVERY_WINDOWS * post.WINDOW + 1e-9
+
+
+def test_gain_step_costs_two_conversion_runs():
+    conversion = [words for words in deck_lines(ROOT / "benches" / "conversion.sp") if words[0] == "tran"]
+    gain_step = [words for words in deck_lines(ROOT / "benches" / "gain_step.sp") if words[0] == "tran"]
+    assert gain_step == conversion * 2
+
+
+def test_ci_benches_probe_no_device_inside_the_ip():
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        assert not re.search(r"@\w+\.xdut\.", path.read_text(), re.IGNORECASE), path.name

@@ -181,6 +181,131 @@ def test_wake_time_rejects_short_record_and_silent_output():
         measure.wake_time_ns(time, v_en, v_if, 100e6, 1.2)
 
 
+# EDGES AND SETTLING
+
+def test_crossings_interpolate_both_edges():
+    time = np.arange(0, 100e-9 + STEP / 2, STEP)
+    level = np.interp(time, [0, 30.001e-9, 30.101e-9, 70.003e-9, 70.103e-9, 100e-9],
+                      [-0.6, -0.6, 0.6, 0.6, -0.6, -0.6])
+    rises, falls = measure.crossings(time, level)
+    np.testing.assert_allclose(rises, [30.051e-9], atol=1e-16)
+    np.testing.assert_allclose(falls, [70.053e-9], atol=1e-16)
+
+    rises, falls = measure.crossings(time, -level)
+    np.testing.assert_allclose(rises, [70.053e-9], atol=1e-16)
+    np.testing.assert_allclose(falls, [30.051e-9], atol=1e-16)
+
+
+def test_window_starts_stop_at_the_next_edge():
+    time = np.arange(0, 100e-9 + STEP / 2, STEP)
+    assert len(measure.window_starts(time, 20e-9, 10e-9)) == 8
+    assert len(measure.window_starts(time, 20e-9, 10e-9, stop=90e-9)) == 7
+    assert len(measure.window_starts(time, 20e-9, 10e-9, stop=89.9e-9)) == 6
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 2.0, 2.0, 2.0], 2),
+    ([2.0, 2.0, 1.0, 2.0, 2.0], 4),
+    ([2.0, 2.0, 2.0], 1),
+    ([4.0, 1.0, 4.0, 1.0], 4),
+    ([2.0 * 10 ** (0.45 / 20), 2.0 * 10 ** (-0.45 / 20), 2.0], 1),
+    ([2.0 * 10 ** (0.55 / 20), 2.0, 2.0], 2),
+    ([2.0 * 10 ** (-0.55 / 20), 2.0, 2.0], 2),
+])
+def test_settled_windows(values, expected):
+    assert measure.settled_windows(values, 0.5) == expected
+
+
+def test_settled_windows_rejects_zero_final():
+    with pytest.raises(ValueError, match="zero"):
+        measure.settled_windows([1.0, 0.0], 0.5)
+
+
+def test_window_ratios_per_window():
+    time = np.arange(0, 60e-9 + STEP / 2, STEP)
+    gain = np.where(time < 30e-9, 0.5, 2.0)
+    x_in = cosine(time, 0.01, 2.4e9)
+    x_out = gain * cosine(time, 0.01, 100e6, phase=0.3) + cosine(time, 0.01, 2.4e9)
+    np.testing.assert_allclose(measure.window_ratios(time, x_in, x_out, 2.4e9, 100e6, 10e-9, 10e-9),
+                               [0.5, 0.5, 2.0, 2.0, 2.0], atol=1e-6)
+
+
+def test_burst_end():
+    time = np.arange(0, 200e-9 + STEP / 2, STEP)
+    envelope = np.interp(time, [0, 100e-9, 100.1e-9, 200e-9], [0.3, 0.3, 0.01, 0.01])
+    assert measure.burst_end(time, envelope) == pytest.approx(100.05e-9, abs=1e-16)
+    with pytest.raises(ValueError, match="falls 0"):
+        measure.burst_end(time, np.full_like(time, 0.3))
+    with pytest.raises(ValueError, match="rises 1"):
+        measure.burst_end(time, np.where(time > 150e-9, 0.3, envelope))
+
+
+GAIN_FALL = 20.005e-9
+GAIN_RISE = 92.005e-9
+
+
+def gain_signals(low_levels, main_levels, end=165e-9, fall=GAIN_FALL, rise=GAIN_RISE):
+    """GAIN falls at fall and rises at rise, the IF envelope constant in each 10 ns window from
+    each edge, 0.3 before the first."""
+    time = np.arange(0, end + STEP / 2, STEP)
+    first, second = sorted((fall, rise))
+
+    def ramp(edge):
+        return np.clip((time - edge) / 100e-12 + 0.5, 0, 1)
+
+    v_gain = 1.2 * (float(fall < rise) + ramp(rise) - ramp(fall))
+    envelope = np.full_like(time, 0.3)
+    for edge, levels in ((first, low_levels), (second, main_levels)):
+        index = np.floor((time - edge) / 10e-9 + 1e-6).astype(int)
+        inside = index >= 0
+        envelope[inside] = np.asarray(levels)[np.clip(index[inside], 0, len(levels) - 1)]
+    return time, v_gain, envelope * cosine(time, 1.0, 100e6)
+
+
+SETTLING = (10, 0.5, 7)  # window in ns, tolerance in dB, windows in each phase
+LOW_SETTLED = [0.2, 0.155, 0.15, 0.15, 0.15, 0.15, 0.15, 0.15]
+MAIN_SETTLED = [0.2, 0.29, 0.3, 0.3, 0.3, 0.3, 0.3, 0.3]
+
+
+@pytest.mark.parametrize("low_levels, main_levels, low_ns, main_ns", [
+    (LOW_SETTLED, MAIN_SETTLED, 20, 20),
+    ([0.3, 0.25, 0.2, 0.155, 0.15, 0.15, 0.15, 0.15], MAIN_SETTLED, 40, 20),
+    (LOW_SETTLED, [0.15, 0.2, 0.25, 0.3, 0.35, 0.3, 0.3, 0.3], 20, 60),
+    ([0.15, 0.075, 0.15, 0.15, 0.15, 0.15, 0.15, 0.15], MAIN_SETTLED, 30, 20),
+])
+def test_step_settling(low_levels, main_levels, low_ns, main_ns):
+    time, v_gain, v_if = gain_signals(low_levels, main_levels)
+    steps = measure.step_settling(time, v_gain, v_if, 100e6, 1.2, *SETTLING)
+    assert steps["low"] == pytest.approx((low_ns, 0.15), abs=1e-6)
+    assert steps["main"] == pytest.approx((main_ns, 0.3), abs=1e-6)
+
+
+def test_step_settling_unsettled_phase_reads_past_the_limit():
+    time, v_gain, v_if = gain_signals([0.15, 0.3] * 4, MAIN_SETTLED)
+    assert measure.step_settling(time, v_gain, v_if, 100e6, 1.2, *SETTLING)["low"][0] == pytest.approx(70)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("swapped", "rises before it falls"),
+    ("no_edge", "falls 0 and rises 0"),
+    ("short_low", "6 windows of 10 ns fit in the low"),
+    ("short_main", "6 windows of 10 ns fit in the main"),
+])
+def test_step_settling_rejects_bad_records(case, message):
+    fall, rise, end = GAIN_FALL, GAIN_RISE, 165e-9
+    if case == "swapped":
+        fall, rise = rise, fall
+    elif case == "short_low":
+        rise = 85e-9
+    elif case == "short_main":
+        end = 155e-9
+    time, v_gain, v_if = gain_signals(LOW_SETTLED, MAIN_SETTLED, end=end, fall=fall, rise=rise)
+    if case == "no_edge":
+        v_gain = np.full_like(time, 1.2)
+    with pytest.raises(ValueError, match=message):
+        measure.step_settling(time, v_gain, v_if, 100e6, 1.2, *SETTLING)
+
+
 # COMPRESSION
 
 def test_compression_point_interpolates_between_steps():
@@ -188,6 +313,17 @@ def test_compression_point_interpolates_between_steps():
     figures = measure.compression_point(steps)
     assert figures["p1db_dbm"] == pytest.approx(-7.25)
     assert figures["gain_8_db"] == pytest.approx(0.3)
+
+
+def test_compression_point_names_steps_above_0_dbm_apart():
+    steps = [(-20, 1.0), (-2, 0.8), (-1, 0.6), (1, 0.2), (2, -0.5)]
+    figures = measure.compression_point(steps)
+    assert figures["gain_2_db"] == pytest.approx(0.8)
+    assert figures["gain_plus_2_db"] == pytest.approx(-0.5)
+    assert figures["gain_1_db"] == pytest.approx(0.6)
+    assert figures["gain_plus_1_db"] == pytest.approx(0.2)
+    with pytest.raises(ValueError, match="round to -2"):
+        measure.compression_point([(-20, 1.0), (-2.2, 0.8), (-1.8, -0.5)])
 
 
 def test_compression_point_needs_a_1_db_drop():

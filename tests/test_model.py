@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from tomix import fit, model, sweeps
+from tomix import fit, measure, model, sweeps
 
 
 def cubic(gain, r3, name="stage"):
@@ -304,3 +305,275 @@ def test_device_noise_that_does_not_add_up_fails():
              "onoise_n.xload.xr1.nr1": 4.0}
     with pytest.raises(fit.BenchError, match="adds up"):
         fit.device_noise(table)
+
+
+
+# LOW-GAIN STEP
+
+def two_tones(amplitude, transfer, step=5e-12):
+    """Time, input and output of a memoryless transfer driven by the low step's two tones."""
+    first, second = fit.LOW_TONES
+    time = np.arange(round(fit.LOW_TONES_WINDOW[1] / step)) * step
+    x = amplitude * (np.cos(2 * np.pi * first * time + 0.3) + np.cos(2 * np.pi * second * time - 1.1))
+    return time, x, transfer(x)
+
+
+@pytest.mark.parametrize("a3", [-0.4e-3, 0.4e-3])
+def test_two_tone_r3_of_a_known_cubic_with_its_sign(a3):
+    a1 = 3e-3
+    first, second = fit.LOW_TONES
+    time, x, y = two_tones(0.05, lambda v: a1 * v + a3 * v ** 3)
+    frequencies = (first, second, 2 * first - second, 2 * second - first)
+    vin = {f: measure.tone(time, x, f, *fit.LOW_TONES_WINDOW) for f in frequencies}
+    out = {f: measure.tone(time, y, f, *fit.LOW_TONES_WINDOW) for f in frequencies}
+    r3 = model.two_tone_r3(vin[first], vin[second], out[first], out[second],
+                           out[2 * first - second], out[2 * second - first])
+    assert r3 == pytest.approx(a3 / a1, rel=5e-3)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_two_tone_r3_takes_the_worse_side_in_either_order(order):
+    # IM3 of 2e-6 on one side and 1e-6 on the other, against 1e-3 at each tone and 0.1 V in
+    products = [-2e-6, -1e-6]
+    low, high = (products[k] for k in order)
+    r3 = model.two_tone_r3(0.1, 0.1, 1e-3, 1e-3, low, high)
+    assert r3 == pytest.approx(-4 / 3 * 2e-6 / (1e-3 * 0.01))
+
+
+def test_two_tone_r3_refuses_a_product_in_quadrature_or_no_tone():
+    with pytest.raises(ValueError, match="quadrature"):
+        model.two_tone_r3(0.1, 0.1, 1e-3, 1e-3, 2e-6j, 1e-6j)
+    with pytest.raises(ValueError, match="no tone"):
+        model.two_tone_r3(0.1, 0.0, 1e-3, 1e-3, 2e-6, 1e-6)
+
+
+def write_columns(path, time, columns):
+    names = " ".join(f"{name:>20}" for name in columns)
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(f"{'time':>20} {names}\n" + "\n".join(" ".join(f"{v:.15e}" for v in row) for row in rows) + "\n")
+
+
+def test_low_step_two_tone_run_gives_the_known_r3(tmp_path):
+    time, x, y = two_tones(0.06, lambda v: 3e-3 * v - 1.2e-3 * v ** 3)
+    write_columns(tmp_path / "gm_tones_low.data", time, {"vrf": x, "idiff": y})
+    assert fit.tones_low(tmp_path) == pytest.approx(-0.4, rel=1e-2)
+
+
+def stepped_run(path, stage, h_in, full, step=5e-12):
+    """gm_steps_low.data of a memoryless stage, at the deck's times and steps of the pins' full
+    scale."""
+    fractions = [0.05, 0.4, 0.6, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.4]
+    assert len(fractions) == fit.LOW_STEP_COUNT
+    time = np.arange(round(fit.LOW_STEP_COUNT * fit.LOW_STEP_LENGTH / step)) * step
+    index = np.minimum((time / fit.LOW_STEP_LENGTH + 1e-9).astype(int), fit.LOW_STEP_COUNT - 1)
+    vsrc = full / h_in * np.array(fractions)[index] * np.sin(2 * np.pi * fit.RF_FREQ * time)
+    vrf = h_in * vsrc
+    write_columns(path, time, {"vsrc": vsrc, "vrf": vrf, "idiff": stage.transfer(vrf)})
+
+
+def test_low_step_stepped_run_gives_the_known_compression(tmp_path):
+    known = model.Stage("known", {1: 3e-3, 3: -1.2e-3, 5: -0.3e-3})
+    stepped_run(tmp_path / "gm_steps_low.data", known, 0.52, full=0.6)
+    stage, h_in = fit.steps_low(tmp_path)
+    assert h_in == pytest.approx(0.52, rel=1e-6)
+    assert stage.gain == pytest.approx(3e-3, rel=1e-4)
+    assert model.p1db_dbm([stage], h_in) == pytest.approx(model.p1db_dbm([known], 0.52), abs=0.01)
+    # fitted up to the first step more than 1.5 dB down, 125 % of full scale here
+    assert 20 * math.log10(known.large_signal_gain(0.6 * 1.15) / 3e-3) > -1.5
+    assert stage.fitted_to == pytest.approx(0.6 * 1.25, rel=1e-6)
+
+
+def test_low_step_stepped_run_that_never_compresses_fails(tmp_path):
+    stepped_run(tmp_path / "gm_steps_low.data", model.Stage("soft", {1: 3e-3, 3: -1e-4}), 0.52, full=0.6)
+    with pytest.raises(ValueError, match="compresses by only"):
+        fit.steps_low(tmp_path)
+
+
+def test_low_step_stepped_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        fit.steps_low(tmp_path)
+    (tmp_path / "gm_steps_low.data").write_text(" time vsrc vrf\n0 0 0\n5e-12 0 0\n")
+    with pytest.raises(ValueError, match="no column idiff"):
+        fit.steps_low(tmp_path)
+
+
+def low_transconductor_files(folder, span):
+    vin = np.arange(-span, span + 1e-9, 0.01)
+    (folder / "gm_low_dc.data").write_text(" v-sweep vin idiff\n" + "".join(
+        f"{v:.6f} {v:.6f} {2.3e-3 * v - 1e-3 * v ** 3:.12e}\n" for v in vin))
+    frequencies = np.linspace(2.4e9, 12.6e9, 52)
+    (folder / "gm_low_ac.data").write_text(" frequency vpin ydiff\n" + "".join(
+        f"{f:.6e} 0.52 {0.52 * 3.1e-3:.12e}\n" for f in frequencies))
+    (folder / "gm_low_noise.data").write_text(" frequency onoise_spectrum\n" + "".join(
+        f"{f:.6e} 1e-11\n" for f in frequencies))
+
+
+def test_low_step_transconductor_gain_at_rf_and_dc(tmp_path):
+    low_transconductor_files(tmp_path, 0.6)
+    g_rf, g_dc, h_in, rf_noise, rf_source = fit.transconductor_low(tmp_path)
+    assert (g_rf, g_dc, h_in) == (pytest.approx(3.1e-3), pytest.approx(2.3e-3, rel=1e-6), 0.52)
+    assert rf_noise[2.4e9] == pytest.approx(1e-22)
+    assert rf_source[2.6e9] == pytest.approx(model.source_noise(0.52 * 3.1e-3))
+
+
+def test_low_step_dc_sweep_short_of_0_6_v_fails(tmp_path):
+    low_transconductor_files(tmp_path, 0.3)
+    with pytest.raises(fit.BenchError, match="spans"):
+        fit.transconductor_low(tmp_path)
+
+
+def test_low_step_p1db_needs_the_quad_fitted_to_its_output():
+    gm = cubic(3e-3, -0.4)
+    if_path = model.Stage("IF path", {1: 240.0})
+    reach = model.Stage("quad", {1: 0.56}, fitted_to=10e-3)
+    p1db, output = fit.compression_low(gm, 0.52, reach, if_path)
+    assert p1db == pytest.approx(model.p1db_dbm([gm], 0.52), abs=2e-3)
+    amplitude = model.pin_amplitude(p1db, 0.52)
+    assert output == pytest.approx(amplitude * gm.large_signal_gain(amplitude))
+    short = model.Stage("quad", {1: 0.56}, fitted_to=0.98 * output)
+    with pytest.raises(ValueError, match="falls short"):
+        fit.compression_low(gm, 0.52, short, if_path)
+
+
+def test_chain_deck_runs_in_each_step():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    for low_gain, value, data in ((False, "0", "chain.data"), (True, "1", "chain_low.data")):
+        text = fit.deck_text("chain", env, low_gain)
+        assert text.index(f".param low_gain={value}") > text.index("model/core.inc")
+        assert f"wrdata {data} " in text and "$" + "RUN" not in text
+
+
+@pytest.mark.parametrize("name", ["gm_low", "gm_tones_low", "gm_steps_low"])
+def test_low_step_decks_set_the_low_step_after_the_core(name):
+    text = fit.deck_text(name, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
+    assert text.index(".param low_gain=1") > text.index("model/core.inc")
+
+
+def test_low_step_decks_agree_with_the_fit():
+    tones = (fit.DECKS / "gm_tones_low.sp").read_text()
+    assert "sin(0 {vtone} 2.40g)" in tones and "sin(0 {vtone} 2.44g)" in tones
+    assert "tran 5p 30n 5n 10p" in tones
+    steps = (fit.DECKS / "gm_steps_low.sp").read_text()
+    pwl = steps[steps.index("venv env 0 pwl("):steps.index("brfp")].replace("\n+", "")
+    times = [float(time) for time in re.findall(r"([\d.]+)n", pwl)]
+    assert len(times) == 2 * fit.LOW_STEP_COUNT - 1
+    assert times[0::2] == pytest.approx([k * fit.LOW_STEP_LENGTH * 1e9 for k in range(1, fit.LOW_STEP_COUNT + 1)])
+    assert f"tran 5p {fit.LOW_STEP_COUNT * fit.LOW_STEP_LENGTH * 1e9:g}n 0 10p" in steps
+
+
+# LOW-GAIN STEP IN THE BENCH
+
+MAIN = {"cg_db": 1.51, "iip3_dbm": 1.94, "p1db_dbm": -7.65, "nf_ssb_db": 15.8, "lo_ft_dbm": -60.1,
+        "cg_error_db": 0.12}
+
+
+def shared_stages():
+    return [model.Stage("quad", {1: 0.56, 3: -2000.0}, fitted_to=1.8e-3),
+            model.Stage("IF path", {1: 240.0, 3: -4e5}, fitted_to=1.1e-3)]
+
+
+def bench_env(monkeypatch, tmp_path):
+    """The main step as fitted, and the environment of the model bench."""
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    quad, if_path = shared_stages()
+    shared = {"quad": quad, "if_path": if_path,
+              "noise": {"switch_noise": 1e-17, "switch_share": 0.2, "if_noise": 7e-18}}
+    parameters = {"stages": [cubic(8.9e-3, -3.6), quad, if_path], "h_in": 0.52, "response": {1e8: 1.0}}
+    monkeypatch.setattr(fit, "fit", lambda folder, env: (dict(MAIN), parameters, {"gm": 922.0}, shared))
+
+
+def test_a_failed_low_step_fit_leaves_every_main_figure(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(fit, "run_deck", lambda name, folder, env, low_gain=False:
+                        {"sink_ua": 1350.0 if low_gain else 930.0})
+    monkeypatch.setattr(fit, "transconductor_low", lambda folder: (3.1e-3, 2.3e-3, 0.52, bands(1e-24), bands(1e-23)))
+    monkeypatch.setattr(fit, "tones_low", lambda folder: -0.35)
+    monkeypatch.setattr(fit, "chain", lambda folder, run: (0.0141, 4.4e-5, 2.5e-5, 5.8e-3))
+
+    def misses(folder):
+        raise ValueError("the fit misses by 0.02 of the gain, more than 0.01")
+    monkeypatch.setattr(fit, "steps_low", misses)
+
+    assert fit.main() == 0
+    out, err = capsys.readouterr()
+    figures = fit.printed(out, "model")
+    assert {name: figures[name] for name in MAIN} == pytest.approx(MAIN)
+    assert "p1db_low_dbm" not in figures and "p1db_low_dbm" in err and "misses" in err
+    cg_low = 20 * math.log10(3.1e-3 * 0.56 * 240.0)
+    assert figures["cg_low_db"] == pytest.approx(cg_low, abs=1e-4)
+    assert figures["cg_error_low_db"] == pytest.approx(abs(cg_low - 20 * math.log10(5.8e-3 / 0.0141)), abs=1e-4)
+    assert "iip3_low_dbm" in figures and "nf_ssb_low_db" in figures
+    # the low step's runs join the worst-of check: 1350 uA is 350 from 1 mA, 922 only 78
+    assert figures["sink_ua"] == 1350.0
+
+
+def test_failed_low_step_runs_leave_every_main_figure(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+
+    def fails(name, folder, env, low_gain=False):
+        raise fit.BenchError(f"{fit.run_name(name, low_gain)}.sp failed (exit 1): timestep too small")
+    monkeypatch.setattr(fit, "run_deck", fails)
+
+    assert fit.main() == 0
+    out, err = capsys.readouterr()
+    figures = fit.printed(out, "model")
+    assert {name: figures[name] for name in MAIN} == pytest.approx(MAIN)
+    for name in ("cg_low_db", "iip3_low_dbm", "p1db_low_dbm", "nf_ssb_low_db", "cg_error_low_db"):
+        assert name not in figures and name in err
+    assert "chain_low.sp failed" in err and figures["sink_ua"] == 922.0
+
+
+def test_a_low_step_figure_that_raises_leaves_the_others(monkeypatch, tmp_path, capsys):
+    # No gain at 2.4 GHz: its logarithm raises, and only the figures built on it go.
+    bench_env(monkeypatch, tmp_path)
+    monkeypatch.setattr(fit, "run_deck", lambda name, folder, env, low_gain=False: {"sink_ua": 930.0})
+    monkeypatch.setattr(fit, "transconductor_low", lambda folder: (0.0, 2.3e-3, 0.52, bands(1e-24), bands(1e-23)))
+    monkeypatch.setattr(fit, "tones_low", lambda folder: -0.35)
+    monkeypatch.setattr(fit, "steps_low", lambda folder: (cubic(3e-3, -0.4), 0.52))
+    monkeypatch.setattr(fit, "chain", lambda folder, run: (0.0141, 4.4e-5, 2.5e-5, 5.8e-3))
+    assert fit.main() == 0
+    out, err = capsys.readouterr()
+    figures = fit.printed(out, "model")
+    assert {name: figures[name] for name in MAIN} == pytest.approx(MAIN)
+    assert "cg_low_db" not in figures and "cg_error_low_db" not in figures
+    assert figures["p1db_low_dbm"] == pytest.approx(
+        model.p1db_dbm([cubic(3e-3, -0.4), *shared_stages()], 0.52), abs=1e-4)
+    assert "cg_low_db: math domain error" in err and "iip3_low_dbm: ZeroDivisionError" in err
+
+
+def test_a_failed_main_step_fails_the_bench(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+
+    def fails(folder, env):
+        raise fit.BenchError("quad.sp failed (exit 1): timestep too small")
+    monkeypatch.setattr(fit, "fit", fails)
+    assert fit.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "quad.sp failed" in err
+
+
+def test_record_of_runs_at_other_settings(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("$ signoff sim signoff/tomix.toml two_tone --corner tt --at low_gain=1 --at ptone_dbm=-18\n"
+                    "model tt: iip3_low_dbm=11.91, iip3_dbm=1.94\n"
+                    "two_tone tt low_gain=1.0 ptone_dbm=-18.0: iip3_dbm=11.12, tone_dbm=-18\n")
+    rows = sweeps.compare(sweeps.read_record(path), "model.iip3_low_dbm", "two_tone.iip3_dbm", 1.0)
+    assert [(corner, round(difference, 3), within) for corner, _, _, difference, within in rows] == \
+        [("tt", 0.79, True)]
+
+
+def test_record_with_a_bench_twice_at_a_corner_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("two_tone tt: iip3_dbm=1.33\ntwo_tone tt low_gain=1.0 ptone_dbm=-18.0: iip3_dbm=11.12\n")
+    with pytest.raises(ValueError, match="twice"):
+        sweeps.read_record(path)
+
+
+def test_record_line_cut_short_keeps_its_figures(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("model tt: cg_db=1.05, iip3_low_dbm=7.14 and 3 more\n")
+    assert sweeps.read_record(path) == {("model", "tt"): {"cg_db": 1.05, "iip3_low_dbm": 7.14}}
+    with pytest.raises(ValueError, match="no model.p1db_low_dbm"):
+        sweeps.compare(sweeps.read_record(path), "model.p1db_low_dbm", "compression.p1db_dbm", 1.0)

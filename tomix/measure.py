@@ -161,7 +161,12 @@ def compression_point(steps):
     if any(b <= a for a, b in zip(levels, levels[1:])):
         raise ValueError("the input steps do not rise")
     reference = steps[0][1]
-    figures = {f"gain_{abs(round(pin))}_db": gain for pin, gain in steps}
+    figures = {}
+    for pin, gain in steps:
+        name = f"gain_{abs(round(pin))}_db" if round(pin) <= 0 else f"gain_plus_{round(pin)}_db"
+        if name in figures:
+            raise ValueError(f"two input steps round to {round(pin)} dBm")
+        figures[name] = gain
     for (pin_a, gain_a), (pin_b, gain_b) in zip(steps, steps[1:]):
         drop_a, drop_b = gain_a - reference, gain_b - reference
         if drop_a > -1 >= drop_b:
@@ -170,33 +175,65 @@ def compression_point(steps):
     raise ValueError(f"the gain never falls 1 dB below {reference:.3f} dB up to {levels[-1]:.1f} dBm")
 
 
-# WAKE-UP
+# EDGES AND SETTLING
+
+def crossings(time, level):
+    """Times at which level rises through zero and falls below it, interpolated between rows."""
+    level = np.asarray(level)
+    high = level >= 0
+    rows = np.flatnonzero(high[:-1] != high[1:])
+    fraction = -level[rows] / (level[rows + 1] - level[rows])
+    times = time[rows] + fraction * (time[rows + 1] - time[rows])
+    rising = high[rows + 1]
+    return times[rising], times[~rising]
+
 
 def enable_time(time, v_en, vdd):
-    level = np.asarray(v_en) - np.asarray(vdd) / 2
-    high = level >= 0
-    rises = np.flatnonzero(~high[:-1] & high[1:])
+    rises, falls = crossings(time, np.asarray(v_en) - np.asarray(vdd) / 2)
     if rises.size == 0:
         raise ValueError("EN never rises through vdd/2")
-
-    after = rises[0] + 1
-    if not high[after:].all():
-        fall = time[after + np.argmin(high[after:])]
-        raise ValueError(f"EN falls below vdd/2 again at {fall * 1e9:.3f} ns")
-
-    # linear crossing
-    before = after - 1
-    fraction = -level[before] / (level[after] - level[before])
-    return float(time[before] + fraction * (time[after] - time[before]))
+    later = falls[falls > rises[0]]
+    if later.size:
+        raise ValueError(f"EN falls below vdd/2 again at {later[0] * 1e9:.3f} ns")
+    return float(rises[0])
 
 
-def window_amplitudes(time, x, freq, start, width):
+def window_starts(time, start, width, stop=None):
+    """Starts of the whole windows of width from start that fit in the data, and by stop."""
     step = time_step(time)
     count = 0
-    while math.ceil((start + (count + 1) * width - time[0]) / step - EDGE_TOLERANCE) <= len(time):
+    while True:
+        end = start + (count + 1) * width
+        if math.ceil((end - time[0]) / step - EDGE_TOLERANCE) > len(time):
+            break
+        if stop is not None and end > stop + EDGE_TOLERANCE * step:
+            break
         count += 1
-    return np.array([abs(tone(time, x, freq, start + k * width, start + (k + 1) * width))
-                     for k in range(count)])
+    return [start + k * width for k in range(count)]
+
+
+def window_amplitudes(time, x, freq, start, width, stop=None):
+    return np.array([abs(tone(time, x, freq, first, first + width))
+                     for first in window_starts(time, start, width, stop)])
+
+
+def window_ratios(time, x_in, x_out, f_in, f_out, start, width, stop=None):
+    """Output amplitude over input amplitude in each window, as conversion_ratio."""
+    return np.array([conversion_ratio(time, x_in, x_out, f_in, f_out, first, first + width)
+                     for first in window_starts(time, start, width, stop)])
+
+
+def settled_windows(values, tolerance_db):
+    """Windows up to the first from which every later one lies within tolerance_db of the last.
+    Only the last window settles where nothing does, so the count is then all of them."""
+    values = np.asarray(values, dtype=float)
+    final = values[-1]
+    if not final > 0:
+        raise ValueError("the final window's amplitude is zero")
+    ratio = values / final
+    limit = 10 ** (tolerance_db / 20)
+    unsettled = np.flatnonzero((ratio > limit) | (ratio < 1 / limit))
+    return int(unsettled[-1] + 2 if unsettled.size else 1)
 
 
 def wake_time_ns(time, v_en, v_if, f_if, vdd, window_ns=10, tolerance_db=1):
@@ -205,12 +242,38 @@ def wake_time_ns(time, v_en, v_if, f_if, vdd, window_ns=10, tolerance_db=1):
     if len(amplitudes) < 3:
         raise ValueError(f"{len(amplitudes)} windows of {window_ns} ns fit after EN rises, "
                          "at least 3 are needed")
-    final = amplitudes[-1]
-    if final == 0:
-        raise ValueError("the final IF amplitude is zero")
+    return float(settled_windows(amplitudes, tolerance_db) * window_ns)
 
-    ratio = amplitudes / final
-    limit = 10 ** (tolerance_db / 20)
-    unsettled = np.flatnonzero((ratio > limit) | (ratio < 1 / limit))
-    first_settled = unsettled[-1] + 1 if unsettled.size else 0
-    return float((first_settled + 1) * window_ns)
+
+def burst_end(time, envelope):
+    """Time at which a burst's envelope falls through the middle of its two levels."""
+    envelope = np.asarray(envelope)
+    rises, falls = crossings(time, envelope - (envelope.max() + envelope.min()) / 2)
+    if len(falls) != 1 or len(rises):
+        raise ValueError(f"the burst's envelope must fall once, it falls {len(falls)} and rises "
+                         f"{len(rises)} times")
+    return float(falls[0])
+
+
+def step_settling(time, v_gain, v_if, f_if, vdd, window_ns, tolerance_db, windows):
+    """Settling of the IF amplitude after GAIN falls (into the low-gain step) and after it rises
+    again (back to the main step), in windows of window_ns from each edge, as
+    {"low": (settle_ns, final amplitude), "main": ...}. Each phase must hold at least windows
+    windows, so that an unsettled phase reads longer than the limit it is held to."""
+    rises, falls = crossings(time, np.asarray(v_gain) - np.asarray(vdd) / 2)
+    if len(falls) != 1 or len(rises) != 1:
+        raise ValueError(f"GAIN falls {len(falls)} and rises {len(rises)} times through vdd/2, "
+                         "once each is needed")
+    if rises[0] < falls[0]:
+        raise ValueError("GAIN rises before it falls, the run must start in the main step")
+
+    width = window_ns * 1e-9
+    phases = {"low": (falls[0], rises[0]), "main": (rises[0], None)}
+    result = {}
+    for step, (start, stop) in phases.items():
+        amplitudes = window_amplitudes(time, v_if, f_if, start, width, stop)
+        if len(amplitudes) < windows:
+            raise ValueError(f"{len(amplitudes)} windows of {window_ns} ns fit in the {step} step's "
+                             f"phase, at least {windows} are needed")
+        result[step] = (float(settled_windows(amplitudes, tolerance_db) * window_ns), float(amplitudes[-1]))
+    return result

@@ -128,6 +128,23 @@ def ip3_amplitude(r3):
     return math.sqrt(4 / (3 * abs(r3)))
 
 
+def two_tone_r3(v_first, v_second, first, second, low_product, high_product):
+    """a3/a1 of a stage from one two-tone run, as phasors: its input at the two tones, its output
+    at the two tones and at 2 f1 - f2 and 2 f2 - f1. The worse side sets the size. The sign is
+    that of IM3 against the tones, since IM3 x conj(F1)^2 x F2 is a3 a1^3 times a positive number
+    for a memoryless cubic. A product within 20 degrees of quadrature has no sign."""
+    amplitude = abs(v_first) * abs(v_second)
+    if not amplitude > 0 or not abs(first) > 0 or not abs(second) > 0:
+        raise ValueError("the two-tone run holds no tone at its input or output")
+    sides = [(low_product, first, second), (high_product, second, first)]
+    product, near, far = max(sides, key=lambda side: abs(side[0]) / abs(side[1]))
+    phase = product * np.conj(near) ** 2 * far
+    if abs(phase.real) < math.sin(math.radians(20)) * abs(phase):
+        raise ValueError(f"the third-order product lies {np.degrees(np.angle(phase)):.0f} degrees "
+                         "from the tones, too near quadrature for a sign")
+    return math.copysign(4 / 3 * abs(product) / (abs(near) * amplitude), phase.real)
+
+
 def cascade_fundamental(stages, amplitude):
     level = amplitude
     for stage in stages:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tomix import model
+from tomix import measure, model, post
 
 RF_FREQ = 2.4e9
 IF_FREQ = 100e6
@@ -54,16 +54,22 @@ def worst(values, low_is_worse):
 
 
 def read_record(path):
-    """Figures of a record, {(bench, corner): {name: value}}, from lines 'bench corner: a=1, b=2'."""
+    """Figures of a record, {(bench, corner): {name: value}}, from lines 'bench corner: a=1, b=2'.
+    A run at other settings reads 'bench corner low_gain=1.0: ...', and is filed under its bench
+    and corner all the same, so a record holds each bench once at a corner. A long line ends
+    'and 3 more', and the figures it leaves out are missing from the record."""
     figures = {}
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
     for line in lines:
-        match = re.fullmatch(r"(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)", line.strip())
+        match = re.fullmatch(r"(\w+) (\w+)(?: [\w.]+=[^\s:]+)*: (\w+=\S+(?:, \w+=\S+)*)(?: and \d+ more)?",
+                             line.strip())
         if not match:
             continue
+        if (match[1], match[2]) in figures:
+            raise ValueError(f"{path}: {match[1]} at {match[2]} is in the record twice")
         pairs = dict(item.split("=") for item in match[3].split(", "))
         try:
             figures[(match[1], match[2])] = {name: float(value) for name, value in pairs.items()}
@@ -142,6 +148,42 @@ def temperature(folders):
 
 
 # RECORDS
+
+def gain_steps(main_folder, low_folder):
+    """Conversion gain against input power in each gain step, from the stepped power sweeps of
+    review/compression.sp, with the P1dB of each."""
+    curves = {}
+    for step, folder in (("main", main_folder), ("low", low_folder)):
+        steps = post.compression_steps(Path(folder) / "compression.data", post.COMPRESSION_SETTLE,
+                                       post.COMPRESSION_STEP)
+        curves[step] = (steps, measure.compression_point(steps)["p1db_dbm"])
+    return curves
+
+
+def write_gain_steps(curves, title, text, png):
+    lines = [f"conversion gain against input power in both gain steps, {title}"]
+    for step, (steps, p1db) in curves.items():
+        lines.append(f"{step} step: p1db_dbm = {p1db:.2f}")
+        lines.append(f"{'pin_dbm':>8} {'gain_db':>8}")
+        lines += [f"{pin:8.2f} {gain:8.3f}" for pin, gain in steps]
+    Path(text).write_text("\n".join(lines) + "\n")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for (step, (steps, p1db)), label in zip(curves.items(), ("main step (GAIN high)", "low-gain step (GAIN low)")):
+        pin, gain = zip(*steps)
+        line, = axes.plot(pin, gain, marker="o", markersize=3, label=label)
+        axes.axvline(p1db, color=line.get_color(), linestyle="--", linewidth=0.8)
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("conversion gain (dB)")
+    axes.set_title(f"Gain against input power, {title}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
 
 def write_blocker(figures, rows, text, png):
     lines = [f"blocker desensitisation, model at {figures['corner']} "
@@ -244,6 +286,12 @@ def main(argv=None):
     sweep.add_argument("first", help="bench.figure")
     sweep.add_argument("second", help="bench.figure")
     sweep.add_argument("record")
+    sweep = sweeps.add_parser("gain_steps", help="gain against input power in both steps")
+    sweep.add_argument("--title", required=True, help="where the sweeps ran, for the plot")
+    sweep.add_argument("main", help="run folder of the main step's power sweep")
+    sweep.add_argument("low", help="run folder of the low-gain step's power sweep")
+    sweep.add_argument("text")
+    sweep.add_argument("png")
     sweep = sweeps.add_parser("temperature")
     sweep.add_argument("text")
     sweep.add_argument("png")
@@ -262,6 +310,8 @@ def main(argv=None):
                 print(f"{corner:>8} {a:9.3f} {b:9.3f} {difference:+8.3f}  {'within' if within else 'OUTSIDE'}")
             largest = worst({corner: abs(difference) for corner, _, _, difference, _ in rows}, low_is_worse=False)
             print(f"largest difference = {largest:.3f} {args.unit}")
+        elif args.sweep == "gain_steps":
+            write_gain_steps(gain_steps(args.main, args.low), args.title, args.text, args.png)
         elif args.sweep == "dynamic_range":
             figures, summary, curve = dynamic_range(args.folder)
             write_range(figures, summary, curve, args.text, args.png)

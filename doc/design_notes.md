@@ -258,3 +258,53 @@ The first release run on the follower rail reported the QX follower fault as an 
 its patch still named xm8's drain VDD after the power-down header moved it to VS. The release
 record keeps only the failing items of each check, so the error did not show in it. The patch now
 applies to the present circuit, and the record keeps error items as well (`make release`).
+
+## The gain step fell short at 2.4 GHz
+
+Shunting the single-step Rdeg can't give the low-gain step, because 2/gm is most of K, so the
+step goes down from the main step. Rdeg_low joins SP and SN in both steps, and a shunt of R_s,
+M_sw and R_s across it brings the main step back to 51 ohm. At dc 270 ohm would have given 6 dB,
+but the source nodes each carry a few tenths of a pF at 2.4 GHz, which bypass Rdeg_low, and 270
+ohm stepped only 4.3 dB there. Rdeg_low was sized instead from 2.4 GHz runs of the extracted cell
+with the shunt added (scratch copies of the extraction, not kept): 700 ohm stepped 5.50 dB at tt,
+800 ohm 5.56 dB, 900 ohm 5.59 dB and 1.2 kohm 5.63 dB with a 120 um switch. Beyond 800 ohm the
+step barely grows while the noise and the low step's dc gain keep moving, so Rdeg_low is about
+800 ohm, drawn as two parallel strips, one either side of the shunt.
+
+The drawing itself set most of what was left. The first drawing of the shunt stepped 5.31, 5.03 and
+5.73 dB at tt, ss_cold and ff_hot, against 9.2 dB on the schematic. The extraction puts 68 fF
+between SP and SN, directly across Rdeg_low, mostly between the pair's neighbouring sources, and
+a schematic has none of it. Two changes to the pair's wiring cut it to 46 fF (scratch runs on
+edited copies of the extracted cell, not kept):
+- M5 and M6 alternate in pairs of units instead of singly, so fewer source strips of M5 face one
+  of M6. The step rose by 0.52 dB and the main step's G did not move.
+- SP's risers stop at their strap and only SN's cross the gap to theirs. Keeping both cost 0.41 dB
+  of step. SN now carries 4.6 fF more to VSS than SP.
+
+The drawn cell steps 5.83, 5.55 and 6.25 dB in G at tt, ss_cold and ff_hot
+(`signoff sim signoff/tomix_gm.toml gm_g --at low_gain=1`). The schematic reads the step about
+3.4 dB high, so the step is judged on the extraction only.
+
+## The switch could not be a tenth of the shunt
+
+The plan gave the switch an on-resistance of a tenth of the shunt path at ss_cold, so that R_on
+and its spread stay out of the main step, and also a width of about 120 um. The two do not agree.
+The switch's gate is at VDD and its source at the sinks' V_DS, so at ss_cold it has about 0.3 V of
+overdrive, and 120 um gives 10.8 ohm, 17.5 % of the 62 ohm shunt. In the low-gain step the off
+switch hangs its capacitance on SA and SB, only R_s away from SP and SN, where it bypasses
+Rdeg_low at 2.4 GHz like the rest of the source capacitance. Three widths on the extracted core
+(`runs/step_sizing.txt`, `make step-sizing`), with the extra fingers' wiring left out and the
+shunt not retrimmed, which both favour the wider switch:
+
+| Switch | R_on share at ss_cold | Step in G, tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 120 um, drawn | 17.5 % | 5.84 | 5.56 | 6.26 |
+| 200 um | 11.3 % | 5.38 | 5.13 | 5.80 |
+| 300 um | 7.8 % | 4.83 | 4.59 | 5.25 |
+
+A tenth needs about 230 um, which leaves the step near 5.0 dB at ss_cold before its wiring and
+under it at the hot low-supply crossings, so the 5 dB row would fail. We kept the 120 um switch.
+Its cost in the main step is small. With the shunt trimmed at tt, the main step's G of the drawn
+cell is 8.83 and 9.23 mS at tt and ff_hot as before, and 8.94 instead of 9.02 mS at ss_cold, 0.07
+dB lower, where R_on is highest (row gm_g of `signoff/tomix_gm.toml`). The share stays listed in
+`signoff/pending` with its best figure.

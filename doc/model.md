@@ -1,6 +1,6 @@
 # tomix model
 
-The model describes tomix as three memoryless stages in cascade, each fitted at one corner from a short simulation of its block with the rest of the mixer around it. The drawn cells are simulated from their extraction and the others from the schematic, at the corner that sign-off sets. The code is `tomix/model.py` (the equations below) and `tomix/fit.py` (the block runs and fits). The model bench runs both and prints `cg_db`, `iip3_dbm`, `p1db_dbm`, `nf_ssb_db`, `lo_ft_dbm` and `cg_error_db`.
+The model describes tomix as three memoryless stages in cascade, each fitted at one corner from a short simulation of its block with the rest of the mixer around it. The drawn cells are simulated from their extraction and the others from the schematic, at the corner that sign-off sets. The code is `tomix/model.py` (the equations below) and `tomix/fit.py` (the block runs and fits). The model bench runs both and prints `cg_db`, `iip3_dbm`, `p1db_dbm`, `nf_ssb_db`, `lo_ft_dbm` and `cg_error_db` for the main step, and the same figures of the low-gain step with `_low` in their names (below).
 
 ## Stages
 
@@ -68,13 +68,52 @@ The share s is the part of a sinusoidal LO of amplitude V_LO (at the quad's gate
 
 The quad run's last step repeats the first with a 20 uA dc imbalance between DP and DN, and the change of the 2.5 GHz tone at the IF output gives the sensitivity. The model adds, in the worst case, the balanced residue and the sensitivity times the sinks' 3-sigma imbalance from the kit's mismatch model (sigma of V_T 3.9 mV um / sqrt(WL), of mobility 0.5 % / sqrt(WL)), taking gm/ID at its weak-inversion ceiling of 30 /V. The quad's own offsets are not included.
 
+## Low-gain step
+
+GAIN low opens the shunt across Rdeg_low, and nothing else in the mixer moves. The low-gain step therefore keeps the quad and IF-path stages of the main step and refits the transconductor alone, from runs of its own with the quad at its LO crossing:
+
+| Run (deck) | What it gives |
+|---|---|
+| `model/gm_low.sp`: dc sweep of the pins over +/-0.6 V, ac from 2.4 to 12.6 GHz, `.noise` | G and H_in at 2.4 GHz, S_gm and S_src at the LO harmonics' sidebands, and the dc slope over +/-0.3 V for comparison |
+| `model/gm_tones_low.sp`: two tones at 2.40 and 2.44 GHz of -18 dBm each, 25 ns | a3/a1 |
+| `model/gm_steps_low.sp`: ten steps at 2.4 GHz, 3.75 ns each, 5 to 140 % of 2I/G on the pins | g(A) up to past the 1 dB point |
+| `model/chain.sp` run with `low_gain=1` as `chain_low.sp` | the whole mixer's gain in this step |
+
+The source nodes carry a few tenths of a pF, which bypass Rdeg_low at 2.4 GHz. On the extracted core at tt, G is 4.49 mS and the dc slope 2.27 mS (model bench, `signoff sim signoff/tomix.toml model --corner tt`), so no figure of this step comes from a dc sweep.
+
+The conversion gain is the main step's product with this step's transconductance,
+
+    CG_low = G_low x c1 x Z_IF
+
+and the bench holds it against `chain_low` as `cg_error_low_db`.
+
+For IIP3 the two-tone run gives the transconductor's third-order term. With tone amplitudes A1 and A2 on the pins, output currents I(f1) and I(f2) and the product I(2f1 - f2),
+
+    |a3/a1| = (4/3) |I(2f1 - f2)| / (|I(f1)| A1 A2)
+
+and likewise on the other side, the worse of the two counting. The sign of a3/a1 is that of Re[I(2f1 - f2) conj(I(f1))^2 I(f2)], which a memoryless cubic makes a3 a1^3 times a positive number, and a product within 20 degrees of quadrature gives no figure. The cascade is then the main step's, with a1 = G_low. We use two tones because this step compresses mostly through orders above the third, near the class-A clip. In scratch runs on the schematic at tt (not kept) the stepped run's a3 put the transconductor's IIP3 anywhere from 12 to 18 dBm with the steps fitted, the dc sweep's a3 at 23 dBm, and two tones at 12.4 dBm. The tones lie 40 MHz apart rather than the two-tone bench's 20 MHz, so that 25 ns hold whole periods, and in those runs the two spacings agreed within 0.1 dB.
+
+The steps follow 2I/G, the pin amplitude at which a linear transconductor would deliver twice the sink current, which the deck takes from its operating point and a 2.4 GHz ac point before the transient. Each step is read over its last 2.5 ns, and g(A) is fitted with a1, a3, a5 and a7 up to the first step more than 1.5 dB down. P1dB is then searched as in the main step. The quad has been fitted only up to its run's top step, so the transconductor's output at the 1 dB point must not exceed it, without the 5 % that a stage otherwise allows. The bench prints both, `p1db_gm_low_ma` and `quad_top_ma` (1.53 and 1.74 mA at tt on the extracted core).
+
+The noise figure is the main step's equation with this step's S_gm, S_src and G. The crossing and IF-path terms are the main step's, because at the crossing a differential current at DP/DN splits equally between the loads and never reaches the IF output. A scratch `.noise` of the IF path in both steps gave the same output noise, the transconductor's share being below 1e-39 V^2/Hz against 1.1e-17 V^2/Hz from the quad.
+
+| Figure | Runs it needs |
+|---|---|
+| `cg_low_db`, `nf_ssb_low_db` | gm_low |
+| `iip3_low_dbm` | gm_low, gm_tones_low |
+| `p1db_low_dbm` | gm_steps_low |
+| `cg_error_low_db` | gm_low, chain_low |
+
+A figure of this step that can't be computed, because a run it needs failed, a fit missed or the P1dB search left its fitted range, is left out with its reason on stderr, and its row fails for want of a figure. The main step's figures are printed whatever the low step does, and the bench exits 0 once all of them are. The bench also prints `g_low_ms`, `g_dc_low_ms` and `chain_cg_low_db`.
+
 ## Operating-point check
 
-The bias has a zero-current solution. Every block run prints the sink current of its operating point, and the bench prints as `sink_ua` the one farthest from 1 mA, which the row `model_bias` holds within 700 to 1300 uA. A bias off its working value stops no other figure, but a run that prints no sink current fails the bench.
+The bias has a zero-current solution. Every block run of either step prints the sink current of its operating point, and the bench prints as `sink_ua` the one farthest from 1 mA, which the row `model_bias` holds within 700 to 1300 uA. A bias off its working value stops no other figure. A main-step run that prints no sink current fails the bench, and a low-step run that prints none loses only the figures that need it.
 
 ## Limits
 
 - The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.43 to 0.92 dB above the two-tone (`runs/model_iip3.txt`).
+- In the low-gain step the transconductor's a3 comes from two tones, but the quad's and the IF path's come from single-tone fits, and the model's IIP3 reads high there too. At tt on the extracted core it is 0.94 dB above the two-tone at -18 dBm per tone and its P1dB 0.12 dB above the stepped sweep (the tt runs of `make model-records`, whose other corners have not been run yet).
 - G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.22 to 0.29 dB above the whole mixer's at the three corners (`runs/model_iip3.txt`).
 - A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the fault in the quad-gate rail's reference shows.
 - The noise figure's harmonic weights are those of a square LO, and the quad's switching noise is a share of its crossing-state noise.
