@@ -35,12 +35,23 @@ test:
 conversion:
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
-# Every configuration in signoff/ runs whole. The pending list is printed whatever the verdict.
+# Every configuration in signoff/ runs whole. They run side by side, because the faults of the
+# main configuration leave cores idle, and each prints its log once all are done. The pending
+# list is printed whatever the verdict.
+CONFIGS_RUN := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
+	@rm -rf build/ci && mkdir -p build/ci
+	@for config in $(CONFIGS_RUN); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	done; wait
 	@status=0; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	for config in $(CONFIGS_RUN); do \
+		name=$$(basename $$config .toml); \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat build/ci/$$name.log; \
+		[ "$$(cat build/ci/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

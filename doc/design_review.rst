@@ -6,10 +6,11 @@ concrete cases through it by hand and reported only faults they could show. A se
 of the plan and the specification added case S1. Once the first circuit had landed, the layout,
 model and corners plan was reviewed again by one reviewer with the landed benches, which added
 L1 to L5. The plan of the gain step, the hot low-supply headroom and the model's operating point
-was reviewed once more with the landed circuit, which added G1 to G5. G4 and G5 are closed here,
-and G1 to G3 belong to the gain step, which is not built yet. The table keeps each finding with the test or run that now covers it. Runs named
-``runs/NAME.txt`` are made by ``make review``, ``make crossings``, ``make mismatch`` and ``make
-schematic``, and hold the commands that produced them. Review runs simulate every block from its
+was reviewed once more with the landed circuit, which added G1 to G5. G1 and G2 are closed with
+the gain step. G3 concerns a drawn top level, which does not exist yet. The table keeps each
+finding with the test or run that now covers it. Runs named ``runs/NAME.txt`` are made by ``make
+review``, ``make crossings``, ``make mismatch``, ``make schematic``, ``make model-records`` and
+``make step-sizing``, and hold the commands that produced them. Review runs simulate every block from its
 schematic with estimated wire loads. The sign-off run is ``signoff run signoff/tomix.toml -v``,
 in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
 
@@ -175,6 +176,45 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - The model fits the quad's and the IF path's third-order terms from their own runs. Its
        IIP3 is 0.43 to 0.92 dB above the two-tone at the three corners, within the stated 1 dB.
      - Row ``iip3`` of the model, ``runs/model_iip3.txt``.
+   * - G1
+     - Rdeg_low of 270 ohm with a 2 x 24 ohm shunt and a 240 um switch stepped G by only 4.3 to
+       4.5 dB at 2.4 GHz on the extracted cell, against 5 to 7 dB. The source nodes' few
+       tenths of a pF bypass Rdeg_low at 2.4 GHz.
+     - serious
+     - Rdeg_low of about 800 ohm as two mirrored strips, sized from 2.4 GHz runs of the
+       extracted cell, a 120 um switch, and the shunt halves trimmed so that the main step's G
+       stays at 8.83 mS at tt. The pair's units alternate in pairs and only SN's risers cross
+       the gap, which cut the SP to SN coupling from 68 to 46 fF and gained 0.9 dB of step.
+       The whole chain steps 5.73, 5.47 and 6.14 dB at tt, ss_cold and ff_hot. The schematic
+       reads the step about 3.4 dB high, so the step is judged on the extraction only. A tenth
+       of the shunt for the switch's on-resistance, as the plan had it, would cost the 5 dB
+       (design notes, The switch could not be a tenth of the shunt), so that share is listed
+       in ``signoff/pending`` at 17.5 %.
+     - Row ``gain_step`` at every corner on the extracted core, ``gain_step`` at eight
+       crossings in ``runs/crossings.txt``, ``runs/step_sizing.txt``, row ``nf_ssb_low``.
+   * - G2
+     - The transconductor fit spanned plus and minus 0.15 V of a 0.3 V dc sweep, so in the
+       low-gain step the P1dB search left the fitted range, the bench exited 1, and the main
+       step's locked rows lost their figures with it.
+     - serious
+     - The low step has its own runs: a dc sweep over plus and minus 0.6 V, its gain from the
+       2.4 GHz ac point, its third-order term from a short two-tone and its compression from a
+       stepped 2.4 GHz run. The quad run's top step lies 13 to 17 % above the transconductor's
+       output at the low step's 1 dB point, and the bench refuses a P1dB beyond it. A low-step
+       figure that can't be computed is left out with its reason on stderr, so only its row
+       fails, and the bench exits 0 once every main-step figure is printed.
+     - Rows ``iip3_low``, ``p1db_low``, ``nf_ssb_low`` and ``model_gain_low`` at every corner,
+       the tests of ``tests/test_model.py`` with a failing low-step run, fit and figure,
+       ``runs/model_iip3_low.txt`` and ``runs/model_p1db_low.txt``.
+   * - G3
+     - A drawn top level gives a flat extraction that renames xgm/sp to xgm_sp, so the
+       controlled sources of ``benches/headroom.sp`` would read unconnected nodes, and every
+       headroom row and ``step_bias_shift`` would lose its figure.
+     - moderate
+     - Benches that read inner nets are to take their names from the configuration, and the
+       headroom bench is to run once on the extracted macro before its layout key lands. The
+       top level is not drawn yet, so nothing is changed.
+     - No run covers it yet. It applies once the top level is drawn.
    * - G4
      - With M9 at 60 um the sinks carry 378, 304 and 501 uA at tt, ss_cold and ff_hot, yet the
        transconductor alone compresses at -10.6, -12.3 and -9.1 dBm, above -17 dBm. Once the

@@ -15,11 +15,19 @@ isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), s
 ```
  LOP/LON --C-- lobuf (CML, rppd loads) --C--+  quad gates biased at VQG
                                             |
- RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
-           |                                                                          1k || 0.5p load
+ RFP/RFN --+-- gm: M5/M6, Rdeg_low || switched shunt, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
+           |                 ^ GS                                                              1k || 0.5p load
           term: 2x50R rppd, CT from an M5 replica over an rppd, VQG from a flipped voltage follower
- EN ------ bias: beta multiplier, start-up, power-down switches --> IB_GM IB_CT IB_LO IB_SF, PD
+ EN, GAIN - bias: beta multiplier, start-up, power-down switches, GAIN inverters --> IB_GM IB_CT IB_LO IB_SF, PD, GS
 ```
+
+GAIN selects one of two gain steps, and only the degeneration moves between them. Rdeg_low (about
+800 ohm) joins SP and SN in both steps. In the main step (GAIN high) a shunt of R_s, the switch
+M11 and R_s lies across it and brings the degeneration back to 51 ohm. In the low-gain step
+(GAIN low) the switch is open, the conversion gain falls by about 6 dB and IIP3 and P1dB rise for
+strong signals. SP and SN rest at one dc level, so no dc flows in either path and the sinks, the
+pair's operating point and every headroom margin stay where they are. The switch sits at the
+shunt's ac midpoint, so its terminals swing only by i R_on / 2.
 
 The headroom at 1.08 V is shared out in tomix_term. CT is an M5 replica's V_GS above an rppd
 drop, which puts the sinks' drains 0.18 to 0.27 V above ground. QX lies a long-channel V_GS below
@@ -153,7 +161,7 @@ metal with the schematic's names.
 
 | Cell | Arrangement | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
-| tomix_gm | M5/M6 interdigitated with a dummy at each end, Rdeg centred between the source straps, M7/M8 interdigitated with M9 in the middle and dummies | 3611 | 397 |
+| tomix_gm | M5/M6 interdigitated two units at a time with a dummy at each end; the shunt R_s, M11, R_s centred between the source straps with a strip of Rdeg_low mirrored either side; M7/M8 interdigitated with M9 in the middle and dummies | 4481 | 404 |
 | tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid), dummies at the row ends | 340 | 93 |
 | tomix_load | each load in parallel strips interleaved A B A B, a dummy strip at each end, the IF shunt cmim beside | 605 | 21 |
 
@@ -195,6 +203,7 @@ run --release` on every configuration). Use `-j8`.
 |---|---|
 | VDD, VSS | 1.2 V supply and ground |
 | EN | enable, 1.2 V CMOS, high to run |
+| GAIN | gain step, 1.2 V CMOS, high for the main step, low for the low-gain step |
 | RFP, RFN | RF input, 100 ohm differential, sits at the centre-tap bias and needs ac coupling |
 | LOP, LON | LO input, ac-coupled on chip, 0 dBm from 50 ohm per side |
 | IFP, IFN | IF output, drives 1 kohm in parallel with 0.5 pF differential |

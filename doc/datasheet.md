@@ -9,11 +9,16 @@ Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared
 ```
  LOP/LON --C-- lobuf (CML, rppd loads) --C--+  quad gates biased at VQG
                                             |
- RFP/RFN --+-- gm: M5/M6, Rdeg, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
-           |
+ RFP/RFN --+-- gm: M5/M6, Rdeg_low || switched shunt, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
+           |                 ^ GS
           term: 2x50R rppd, centre tap CT, quad-gate rail VQG from a flipped voltage follower
- EN ------ bias: beta multiplier, start-up, power-down switches
+ EN, GAIN - bias: beta multiplier, start-up, power-down switches, GAIN inverters
 ```
+
+GAIN selects the main step (high) or the low-gain step (low). Rdeg_low joins the pair's sources in
+both steps, and in the main step a shunt of R_s, a switch and R_s lies across it. Opening the
+switch lowers the conversion gain by about 6 dB and raises IIP3 and P1dB for strong signals, while
+the bias and every headroom margin stay where they are, because no dc flows through either path.
 
 The transconductor, the quad and the loads are drawn. The bias, termination, LO buffer and IF followers are simulated from their schematics with the top level's estimated wire loads.
 
@@ -24,6 +29,7 @@ The transconductor, the quad and the loads are drawn. The bias, termination, LO 
 | VDD | supply | 1.2 V |
 | VSS | supply | ground, and the substrate of every drawn cell |
 | EN | input | enable, 1.2 V CMOS, high to run, low for power-down |
+| GAIN | input | gain step, 1.2 V CMOS, high for the main step, low for the low-gain step |
 | RFP, RFN | input | RF, 100 ohm differential, biased on chip at the centre tap; ac coupling is needed (10 pF per side in every testbench) |
 | LOP, LON | input | LO, ac-coupled on chip, 0 dBm from 50 ohm per side |
 | IFP, IFN | output | IF, source followers, for 1 kohm in parallel with 0.5 pF differential |
@@ -107,7 +113,7 @@ Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at t
 
 | Cell | Arrangement | Area (um2) |
 |---|---|---|
-| tomix_gm | M5/M6 interdigitated with a dummy at each end, Rdeg centred between the source straps, M7/M8 interdigitated with M9 in the middle and dummies | 3611 |
+| tomix_gm | M5/M6 interdigitated two units at a time with a dummy at each end; the shunt R_s, M11, R_s centred between the source straps with a strip of Rdeg_low mirrored either side; M7/M8 interdigitated with M9 in the middle and dummies | 4481 |
 | tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid) | 340 |
 | tomix_load | each load in strips interleaved A B A B, a dummy strip at each end, the IF shunt beside | 605 |
 
