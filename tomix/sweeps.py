@@ -165,7 +165,7 @@ def write_gain_steps(curves, title, text, png):
     for step, (steps, p1db) in curves.items():
         lines.append(f"{step} step: p1db_dbm = {p1db:.2f}")
         lines.append(f"{'pin_dbm':>8} {'gain_db':>8}")
-        lines += [f"{pin:8.2f} {gain:8.3f}" for pin, gain in steps]
+        lines += [f"{round(pin, 2) + 0.0:8.2f} {gain:8.3f}" for pin, gain in steps]  # no -0.00
     Path(text).write_text("\n".join(lines) + "\n")
 
     import matplotlib
