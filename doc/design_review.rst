@@ -223,7 +223,7 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
      - moderate
      - The bench prints the sink current farthest from 1 mA over its four block runs, which
        row ``model_bias`` holds within 700 to 1300 uA, and goes on to every other figure. The
-       entry aimed at p1db stays a listed miss with the P1dB it gives (-11.1, -13.0 and -9.3 dBm), and a
+       entry aimed at p1db stays a listed miss with the P1dB it gives (-11.1, -12.9 and -9.3 dBm), and a
        second entry of the same patch aimed at ``model_bias`` catches the slip.
      - The two [[fault]] entries of ``tests/faults/gm_mirror_width.patch`` in CI, row
        ``model_bias``.

@@ -144,7 +144,7 @@ runs/mismatch.txt: $(call set_runs,mismatch,conversion headroom,ss_cold ff_hot)
 # table beside the extracted core.
 schematic: runs/schematic.txt
 
-runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headroom,$(ALL_CORNERS)) \
+runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headroom gain_step,$(ALL_CORNERS)) \
 		build/review/schematic/two_tone.tt.txt build/review/schematic/power_down.ff_hot.txt \
 		build/review/schematic_mismatch/conversion.tt.txt
 	$(collect)
@@ -267,6 +267,9 @@ runs/step_sizing.txt: $(foreach corner,$(ALL_CORNERS),build/review/step_sizing/$
 CONFIGS := tomix_gm tomix_quad tomix_load tomix_crossings tomix
 
 release: runs/release.txt
+
+# It reads nothing that make tracks, so it always runs anew.
+.PHONY: runs/release.txt
 
 runs/release.txt:
 	@mkdir -p runs build/release

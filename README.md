@@ -39,41 +39,68 @@ the extra supply at 1.32 V goes to the quad and not to the pair.
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, electrical table and
-curves. The table below is kept in step with it. The extracted column has tomix_gm, tomix_quad
+curves. The tables below are kept in step with it. The extracted column has tomix_gm, tomix_quad
 and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the other
 blocks from their schematics with the top level's estimated wire loads. The model is fitted at
 each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
-figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25
-(`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
+figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
+commit 045fb82 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
 (`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because a release
 allows no open item and the mirror-width fault aimed at p1db is a listed miss in
 `signoff/pending` (design notes, The model bench stopped on a slipped bias). The same slip is
 caught by the model_bias row. The three cell configurations and the crossings configuration gave
 SIGNOFF PASS.
 
+Every row of the specification is judged in the main step (GAIN high):
+
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.78 | 2.70 / 2.15 | 0.66 / 0.02 |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.09 to 1.70 / 0.47 to 1.03 | | |
-| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.76 / 1.33 | | |
-| IIP3, model (dBm) | at least -6 | 1.91 | 0.74 | 3.13 |
-| Input P1dB, model (dBm) | at least -17 | -7.66 | -8.88 | -6.41 |
-| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.2 | 17.3 |
-| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.29 | 0.22 |
+| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.79 | 2.62 / 2.09 | 0.67 / 0.04 |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.14 to 1.91 / 0.33 to 1.23 | | |
+| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.83 / 1.41 | | |
+| IIP3, model (dBm) | at least -6 | 1.86 | 0.76 | 3.10 |
+| Input P1dB, model (dBm) | at least -17 | -7.70 | -8.84 | -6.44 |
+| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.3 | 17.3 |
+| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.29 | 0.21 |
 | Sink current in the model's block runs (uA), own row | 700 to 1300 | 922.5 | 840.0 | 1090.9 |
 | Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
-| Power-down supply current (uA) | at most 2 | | | 0.52 / 0.52 |
+| Power-down supply current (uA) | at most 2 | | | 0.58 / 0.57 |
 | Active power (mW) | at most 10.5 | 8.33 / 8.33 | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -56.6 / -65.6 | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -56.1 / -67.7 | | |
 | Sink saturation margin (mV), own row | at least 50 | 78.2 / 78.2 | 64.9 / 64.9 | 96.6 / 96.6 |
 | Pair saturation margin (mV), own row | at least 50 | 123.2 / 123.3 | 109.9 / 110.0 | 123.6 / 123.8 |
 | Quad margin at the LO crossing (mV), own row | at least 50 | 222.2 / 223.8 | 208.7 / 210.4 | 225.7 / 227.4 |
 | Quad-gate rail overshoot after a 10 uA step (%), own row | at most 10 | 1.24 | 0.0 | 0.77 |
 
+The low-gain step's rows are the project's own. Each input-referred limit is the specification's
+main-step limit moved by the nominal 6 dB step. The two steps side by side, all from the same
+release run, on the extracted core and the model fitted from it:
+
+| Figure | Main step limit | tt | ss_cold | ff_hot | Low-gain step limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain (dB), extracted | at least -2 | 0.79 | 2.09 | 0.04 | | -4.94 | -3.39 | -6.09 |
+| Gain step, main less low (dB), extracted | | | | | 5 to 7 | 5.73 | 5.47 | 6.14 |
+| IIP3, model (dBm) | at least -6 | 1.86 | 0.76 | 3.10 | at least 0 | 7.14 | 5.50 | 8.88 |
+| IIP3, two-tone, extracted (dBm) | at least -6, -24 dBm per tone | 1.41 | | | at least 0, -18 dBm per tone | 6.20 | | |
+| Input P1dB, model (dBm) | at least -17 | -7.70 | -8.84 | -6.44 | at least -11 | -1.90 | -3.48 | -0.29 |
+| SSB noise figure, model, estimate (dB) | at most 22 | 16.0 | 14.3 | 17.3 | at most 28 | 21.5 | 19.6 | 23.3 |
+| Model gain against the whole chain (dB) | at most 0.5 | 0.26 | 0.29 | 0.21 | at most 0.5 | 0.17 | 0.22 | 0.11 |
+| Power-down supply current (uA), extracted | at most 2 | | | 0.57 | at most 2 | | | 0.54 |
+| Settling after a GAIN edge, slower edge (ns), extracted | | | | | at most 50 | 20 | 20 | 20 |
+| Sink current, low against main (%), extracted | | | | | at most 1 | 3e-6 | 4e-7 | 2e-5 |
+
+The headroom bench holds each margin as the least of both steps, and the two steps give the same
+margins to the digits shown, since no dc flows through Rdeg_low or the shunt. The schematic reads
+the gain step about 3.4 dB high, 9.05, 8.91 and 9.35 dB (`runs/schematic.txt`), because it has none of the source nodes'
+extracted capacitance, so the step is judged on the extraction only (design notes, The gain step
+fell short at 2.4 GHz). On the extracted core at eight crossings of supply, temperature and
+passives the step is 5.17 to 6.14 dB, least at ff, 1.08 V, 85 C with wcs passives
+(`runs/crossings.txt`).
+
 The headroom rows are held again at the five hot low-supply crossings, 1.08 V and 85 C, in the
-locked configuration `signoff/tomix_crossings.toml`, on the same extracted core. The figures are
-from its release run in `runs/release.txt`:
+locked configuration `signoff/tomix_crossings.toml`, on the same extracted core and in both
+steps. The figures are from its release run in `runs/release.txt`:
 
 | Margin (mV), limit at least 50 | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
@@ -81,9 +108,15 @@ from its release run in `runs/release.txt`:
 | Pair | 88.4 | 89.7 | 59.1 | 78.3 | 84.6 |
 | Quad at the LO crossing | 89.3 | 118.9 | 105.5 | 76.9 | 117.3 |
 
-The model is held against the transistors outside CI (`make model-records`): its IIP3 is 0.43 to
-0.92 dB above the two-tone at the three corners (`runs/model_iip3.txt`) and its P1dB 0.06 to
-0.16 dB below a stepped power sweep (`runs/model_p1db.txt`), both within the stated 1 dB.
+The model is held against the transistors outside CI (`make model-records`), with a stated
+tolerance of 1 dB. In the main step its IIP3 is 0.31 to 0.79 dB above the two-tone at the three
+corners (`runs/model_iip3.txt`) and its P1dB 0.15 to 0.27 dB below a stepped power sweep
+(`runs/model_p1db.txt`). In the low-gain step its IIP3 is 0.83 to 0.95 dB above the two-tone at
+-18 dBm per tone (`runs/model_iip3_low.txt`), close to the tolerance, and its P1dB 0.08 to 0.13 dB
+above the power sweep (`runs/model_p1db_low.txt`).
+
+A 0 dBm RF burst of 100 ns followed by -30 dBm leaves the gain within 1 dB of its final value 20
+ns after the burst, in both steps at the three corners (`make overload`, `runs/overload.txt`).
 
 The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
 headroom rows are operating points, which the capacitance-only extraction moves only through
@@ -99,28 +132,29 @@ figures from `signoff sim ... --schematic`.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tomix_gm | G at 2.4 GHz (mS), schematic / extracted | at least 6.91 | 8.87 / 8.83 | 9.06 / 9.02 | 9.27 / 9.23 |
-| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.549 | 0.581 / 0.566 | 0.551 / 0.531 |
+| tomix_gm | G at 2.4 GHz in the main step (mS), schematic / extracted | at least 6.91 | 8.88 / 8.83 | 8.98 / 8.94 | 9.28 / 9.23 |
+| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.550 | 0.581 / 0.566 | 0.552 / 0.531 |
 | tomix_load | differential impedance at 100 MHz (ohm), schematic / extracted | 595 to 805 | 692 / 688 | 748 / 743 | 636 / 632 |
 
 The crossings of supply, temperature and passives against transistors were run once outside
 CI on the schematic (`make crossings`, `runs/crossings.txt`). Every block works there, and the
-sinks keep at least 57 mV, the pair 59 mV and the quad 97 mV.
+sinks keep at least 57.3 mV, the pair 59.0 mV and the quad 97.1 mV in both steps.
 
 Eight mismatch samples on the extracted core at ss_cold and ff_hot are in `runs/mismatch.txt`
-(`make mismatch`). Every sample keeps 50 mV on every margin at both corners. At ss_cold the sinks
-keep 51.7 to 73.3 mV, the pair 104.8 to 120.7 mV and the quad 193.7 to 229.5 mV, and the gain is
-1.95 to 2.31 dB. At ff_hot the quad keeps 198.6 to 263.5 mV and the gain is -0.32 to 0.32 dB.
+(`make mismatch`). Every sample keeps 50 mV on every margin at both corners in both steps. At
+ss_cold the sinks keep 56.6 to 80.2 mV, the pair 90.1 to 124.4 mV and the quad 181.4 to 231.5 mV,
+and the gain is 1.79 to 2.34 dB. At ff_hot the quad keeps 166.0 to 267.6 mV and the gain is -0.48
+to 0.56 dB.
 
 The conversion bench starts from the enabled operating point and measures from 50 to 70 ns. On
 the extracted core it agrees with its earlier form, which raised EN at 5 ns and measured from
-250 to 300 ns, within 0.001 dB of gain, 0.43 dB of LO feedthrough near -104 dBm and 0.001 mW of
+250 to 300 ns, within 0.001 dB of gain, 0.35 dB of LO feedthrough near -103 dBm and 0.001 mW of
 power at the three corners (`make conversion-short`, `runs/conversion_short.txt`).
 
 The two-tone bench was checked once outside CI on the schematic (`runs/two_tone_floor.txt`).
-With one tone the IM3 bins hold -118 dBc, against -51.5 dBc of real IM3 at -24 dBm per tone.
+With one tone the IM3 bins hold -118 dBc, against -51.7 dBc of real IM3 at -24 dBm per tone.
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
-slope, and the IIP3 moves from 1.76 to 1.79 dBm.
+slope, and the IIP3 moves from 1.83 to 1.85 dBm.
 
 `.ci/run` on a clean clone with an empty HOME took 22 min 7 s on 8 cores on 2026-12-25 (commit
 b205174), with the figures above. Its verdicts were SIGNOFF OPEN for tomix, whose only open item
@@ -191,11 +225,13 @@ runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (
 the hot low-supply crossings and one for each drawn cell) and prints `signoff/pending`.
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
-them: `make review` (with the quad-gate rail's loop gain), `make crossings`, `make mismatch`,
-`make schematic`, `make model-records` (the model beside the transistors), `make sweeps`
-(blockers, dynamic range, temperature and supply, with their plots in `doc/`), `make
-conversion-short` (the conversion bench beside its earlier form) and `make release` (`signoff
-run --release` on every configuration). Use `-j8`.
+them: `make review` (with the quad-gate rail's loop gain), `make crossings` (with the gain step
+on the drawn core), `make mismatch`, `make schematic`, `make model-records` (the model beside the
+transistors in both steps), `make sweeps` (blockers, dynamic range, temperature and supply, and
+the gain against input power in both steps, with their plots in `doc/`), `make
+conversion-short` (the conversion bench beside its earlier form), `make overload` (recovery from
+a 0 dBm burst in both steps), `make step-sizing` (the gain step against the switch's width) and
+`make release` (`signoff run --release` on every configuration). Use `-j8`.
 
 ## Ports
 

@@ -248,7 +248,7 @@ The model bench stopped on the first operating point whose sink current lay more
 error and not as a catch (the release run on commit 197c0c8). The bench now prints the
 sink current farthest from 1 mA over its four block runs as a figure, which the row model_bias
 holds within 700 to 1300 uA, and goes on to every other figure. On the slipped copy it prints
-378, 305 and 499 uA and a P1dB of -11.1, -13.0 and -9.3 dBm at tt, ss_cold and ff_hot (the
+378, 305 and 499 uA and a P1dB of -11.1, -12.9 and -9.3 dBm at tt, ss_cold and ff_hot (the
 fault's model runs in the release run, `runs/release.txt`), so the entry aimed at p1db stays a
 listed miss.
 
@@ -308,3 +308,14 @@ Its cost in the main step is small. With the shunt trimmed at tt, the main step'
 cell is 8.83 and 9.23 mS at tt and ff_hot as before, and 8.94 instead of 9.02 mS at ss_cold, 0.07
 dB lower, where R_on is highest (row gm_g of `signoff/tomix_gm.toml`). The share stays listed in
 `signoff/pending` with its best figure.
+
+## Transients in the low-gain step ran three times slower
+
+At ss_cold a conversion run in the low-gain step took 222 s against 89 s in the main step, with
+the same 17510 time points and about 54000 iterations. ngspice's statistics put the difference in
+the matrix factorization, 120 s against 4 s. With the switch off, SA and SB hang on the shunt
+halves alone, and the default sparse solver pivoted far worse on them. Every transient deck that
+runs no `.noise` now sets `.options klu`: the same run took 90 s, and the gain, power and LO
+feedthrough agreed with the default solver's to six digits in both steps (scratch copies of the
+sign-off run folders, not kept). The model's `.noise` decks keep the default solver, which KLU
+breaks.
