@@ -32,7 +32,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-conversion:
+# It simulates the drawn cells from their layout, so it builds them first.
+conversion: gds
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 # Every configuration in signoff/ runs whole. They run side by side, because the faults of the

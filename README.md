@@ -156,33 +156,37 @@ With one tone the IM3 bins hold -118 dBc, against -51.7 dBc of real IM3 at -24 d
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
 slope, and the IIP3 moves from 1.83 to 1.85 dBm.
 
-`.ci/run` on a clean clone with an empty HOME took 22 min 7 s on 8 cores on 2026-12-25 (commit
-b205174), with the figures above. Its verdicts were SIGNOFF OPEN for tomix, whose only open item
-is the listed mirror-width fault, and SIGNOFF PASS for the crossings and each cell. The clone has
-no lock beside it, so its lock check was N/A there, and `signoff lock` passes in the checkout.
-The wall time of each configuration, and of each bench in the main one with up to eight runs
-sharing the cores, was:
+`.ci/run` on a clean clone with an empty HOME took 24 min 57 s on 8 cores on 2026-12-25 (commit
+ba89b4b), and 150 CPU-minutes, so about 75 minutes on 2 cores. Its verdicts were SIGNOFF OPEN for
+tomix, whose only open item is the listed mirror-width fault, and SIGNOFF PASS for the crossings
+and each cell. The clone has no lock beside it, so its lock check was N/A there, and `signoff
+lock` passes in the checkout. The configurations run side by side. The wall time of each, and of
+each bench in the main one with up to eight runs sharing the cores, was:
 
 | Configuration or bench | Runs | Wall time |
 |---|---|---|
-| `signoff/tomix.toml`, rows | | 587 s |
-| `signoff/tomix.toml`, faults (start-up, QX follower, mirror width twice) | | 555 s |
-| conversion | 3 corners and 8 samples | 92 to 113 s each |
-| two_tone | tt | 472 s |
-| wake_up | 3 corners | 350 to 369 s each |
-| model | 3 corners | 244 to 252 s each |
-| power_down | ff_hot | 212 s |
-| vqg_step | 3 corners | 82 to 98 s each |
+| `signoff/tomix.toml`, rows | | 834 s |
+| `signoff/tomix.toml`, faults (start-up, QX follower, mirror width twice) | | 624 s |
+| conversion | 3 corners and 8 samples | 103 to 152 s each |
+| two_tone | tt, in each step | 420 and 387 s |
+| wake_up | 3 corners | 310 to 374 s each |
+| model, both steps | 3 corners | 321 to 349 s each |
+| step_settle | 3 corners | 208 to 210 s each |
+| gain_step | 3 corners | 169 to 183 s each |
+| power_down | ff_hot, in each step | 179 and 183 s |
+| vqg_step | 3 corners | 77 to 87 s each |
 | start_up, headroom | 3 corners each | under 3 s each |
-| `signoff/tomix_crossings.toml`, whole | | 4 s |
-| `signoff/tomix_gm.toml`, whole | | 14 s |
-| `signoff/tomix_quad.toml`, whole, with its layout fault | | 127 s |
-| `signoff/tomix_load.toml`, whole | | 11 s |
+| `signoff/tomix_crossings.toml`, whole | | 13 s |
+| `signoff/tomix_gm.toml`, whole | | 21 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 184 s |
+| `signoff/tomix_load.toml`, whole | | 19 s |
 
-The conversion runs now start from the enabled operating point and the wake-up run ends at
-250 ns, which took the rows from 998 s in the previous CI run to 587 s. The two-tone and wake-up runs are now the longest path of the rows. Each fault runs its
-row at every corner on a quarter of the cores, so the three model reruns set the faults' time.
-CI is above its aim of 20 minutes by about 2 minutes.
+The low-gain step added the gain_step, step_settle and low-step runs and 70 to 100 s to each model
+run. The transient benches run on KLU, which keeps the low-gain step's runs as fast as the main
+step's (design notes, Transients in the low-gain step ran three times slower), and the row of the
+low-step two-tone comes first among the project's own rows, so its run starts early. Each fault
+runs its row at every corner on a quarter of the cores, so the three model reruns set the faults'
+time.
 
 Build, rule measurement and the pytest suite take about half a minute together.
 
@@ -218,6 +222,11 @@ do all the set-up:
 python3 -m pip install -r requirements.txt && make conversion   # typical conversion bench, prints its figures
 bash .ci/run                                                     # builds, tests and signs off
 ```
+
+On a fresh clone with this machine's default PATH the first command took 1 min 41 s. With only
+the system's own directories on PATH, Debian's externally managed `python3` refuses `pip
+install` (PEP 668), and both commands stop there, so they need a Python that can install
+packages, such as a virtual environment's.
 
 `.ci/run` installs what it uses and runs `make check`, the test command: it rebuilds the gm/ID
 tables and checks them against the committed ones, draws the three cells, measures their rules,

@@ -309,6 +309,12 @@ cell is 8.83 and 9.23 mS at tt and ff_hot as before, and 8.94 instead of 9.02 mS
 dB lower, where R_on is highest (row gm_g of `signoff/tomix_gm.toml`). The share stays listed in
 `signoff/pending` with its best figure.
 
+In the low-gain step the switch's gate sits at VSS while its terminals follow SP and SN, which
+cannot swing far enough below ground to turn it on. The power sweep of the low-gain step
+compresses smoothly up to +2 dBm with no rise towards the main step's gain (`runs/gain_steps.txt`),
+and after a 0 dBm burst the gain is back within 1 dB in 20 ns at every corner
+(`runs/overload.txt`).
+
 ## Transients in the low-gain step ran three times slower
 
 At ss_cold a conversion run in the low-gain step took 222 s against 89 s in the main step, with
