@@ -325,3 +325,9 @@ runs no `.noise` now sets `.options klu`: the same run took 90 s, and the gain, 
 feedthrough agreed with the default solver's to six digits in both steps (scratch copies of the
 sign-off run folders, not kept). The model's `.noise` decks keep the default solver, which KLU
 breaks.
+
+## The release target did nothing
+
+`make release` reported nothing to be done, because `runs/release.txt` was already there and the
+rule lists no prerequisites, so the release record would have stayed that of the previous
+circuit. The record is now a phony target and runs anew each time.
