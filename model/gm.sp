@@ -1,7 +1,11 @@
-tomix model: transconductor transfer, gain at the RF bands and output noise
+tomix model: transconductor transfer, gain at the RF bands and output noise, in either gain step
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/model/core.inc
+
+* GAIN STEP
+* The bench runs this deck in each step. This line follows core.inc, and ngspice keeps the last value.
+.param low_gain=$LOW_GAIN
 
 * LO AT ITS CROSSING
 rlop lop 0 50
@@ -38,19 +42,21 @@ op
 let sink_ua = 1e6*(i(vdp) + i(vdn))/2
 echo "sink_ua = $&sink_ua"
 
-dc vdc -0.3 0.3 0.01
+* The low-gain step sweeps twice as far. Its slope is only printed beside G at 2.4 GHz, which the
+* source nodes' capacitance lifts far above it in that step.
+dc vdc -$DC_SPAN $DC_SPAN 0.01
 let vin = v(rfp) - v(rfn)
 let idiff = i(vdp) - i(vdn)
-wrdata gm_dc.data vin idiff
+wrdata $RUN_dc.data vin idiff
 
 * RF bands: 2.4 to 12.6 GHz in 0.2 GHz steps, so LO harmonics 1, 3 and 5 +/- 100 MHz are points.
 ac lin 52 2.4g 12.6g
 let vpin = mag(v(rfp) - v(rfn))
 let ydiff = mag(i(vdp) - i(vdn))
-wrdata gm_ac.data vpin ydiff
+wrdata $RUN_ac.data vpin ydiff
 
 noise v(nip, nin) vrf lin 52 2.4g 12.6g
 setplot noise1
-wrdata gm_noise.data onoise_spectrum
+wrdata $RUN_noise.data onoise_spectrum
 .endc
 .end

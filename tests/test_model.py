@@ -443,7 +443,18 @@ def test_chain_deck_runs_in_each_step():
         assert f"wrdata {data} " in text and "$" + "RUN" not in text
 
 
-@pytest.mark.parametrize("name", ["gm_low", "gm_tones_low", "gm_steps_low"])
+def test_transconductor_deck_runs_in_each_step():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    for low_gain, value, run, span in ((False, "0", "gm", "0.3"), (True, "1", "gm_low", "0.6")):
+        text = fit.deck_text("gm", env, low_gain)
+        assert text.index(f".param low_gain={value}") > text.index("model/core.inc")
+        assert f"dc vdc -{span} {span} 0.01" in text
+        for data in ("dc", "ac", "noise"):
+            assert f"wrdata {run}_{data}.data " in text
+        assert "$" not in text.replace("$&", "")
+
+
+@pytest.mark.parametrize("name", ["gm_tones_low", "gm_steps_low"])
 def test_low_step_decks_set_the_low_step_after_the_core(name):
     text = fit.deck_text(name, {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"})
     assert text.index(".param low_gain=1") > text.index("model/core.inc")

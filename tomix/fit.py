@@ -18,8 +18,9 @@ IF_FREQ = 100e6
 
 WORKING_SINK_UA = 1000.0  # about 1 mA each
 GM_FIT_VOLTS = 0.15  # pin amplitude over which a1, a3 and a5 are fitted
+GM_SWEEP_VOLTS = 0.3  # span of gm.sp's dc sweep
 LOW_GM_FIT_VOLTS = 0.3  # the same in the low-gain step
-LOW_GM_SWEEP_VOLTS = 0.6  # least span of the low step's dc sweep
+LOW_GM_SWEEP_VOLTS = 0.6
 IMBALANCE_STEP = 20e-6  # A, dc between DP and DN in the quad run's last step
 
 # Upper bound of the sinks' 3-sigma dc imbalance. The kit's mismatch model gives each lv NMOS
@@ -59,12 +60,13 @@ def run_name(name, low_gain):
 
 def deck_text(name, env, low_gain=False):
     """model/NAME.sp with the sign-off header and netlist. A deck that takes $LOW_GAIN runs as
-    NAME_low in the low-gain step and writes $RUN.data."""
+    NAME_low in the low-gain step and writes $RUN.data, and gm.sp sweeps over +/-$DC_SPAN."""
     text = (DECKS / f"{name}.sp").read_text()
     for token, value in (("$SIGNOFF_HEADER", env["SIGNOFF_HEADER"]),
                          ("$SIGNOFF_NETLIST", env["SIGNOFF_NETLIST"]),
                          ("$ROOT", str(ROOT)),
                          ("$LOW_GAIN", "1" if low_gain else "0"),
+                         ("$DC_SPAN", f"{LOW_GM_SWEEP_VOLTS if low_gain else GM_SWEEP_VOLTS:g}"),
                          ("$RUN", run_name(name, low_gain))):
         text = text.replace(token, value)
     return text
@@ -171,25 +173,31 @@ def block_of(device):
 
 # BLOCK FITS
 
+def rf_response(folder, run):
+    """From RUN_ac.data and RUN_noise.data of gm.sp: h_in and G at 2.4 GHz, and the noise of the
+    transconductor and of the source at the LO harmonics' sidebands."""
+    ac = read_table(folder / f"{run}_ac.data", ["frequency", "vpin", "ydiff"])
+    at_rf = np.argmin(np.abs(ac["frequency"] - RF_FREQ))
+    h_in = float(ac["vpin"][at_rf])
+    g_rf = float(ac["ydiff"][at_rf]) / h_in
+
+    noise = read_table(folder / f"{run}_noise.data", ["frequency", "onoise_spectrum"])
+    rf_noise = model.Bands(dict(zip(noise["frequency"], noise["onoise_spectrum"] ** 2)), LO_FREQ, IF_FREQ)
+    rf_source = model.Bands(dict(zip(ac["frequency"], model.source_noise(ac["ydiff"]))), LO_FREQ, IF_FREQ)
+    return h_in, g_rf, rf_noise, rf_source
+
+
 def transconductor(folder, figures):
     dc = read_table(folder / "gm_dc.data", ["vin", "idiff"])
     inside = np.abs(dc["vin"]) <= GM_FIT_VOLTS + 1e-9
     coefficients = model.fit_odd(dc["vin"][inside], dc["idiff"][inside], (1, 3, 5))
-
-    ac = read_table(folder / "gm_ac.data", ["frequency", "vpin", "ydiff"])
-    at_rf = np.argmin(np.abs(ac["frequency"] - RF_FREQ))
-    h_in = float(ac["vpin"][at_rf])
-    g_rf = float(ac["ydiff"][at_rf]) / h_in
+    h_in, g_rf, rf_noise, rf_source = rf_response(folder, "gm")
 
     # The dc sweep gives the shape and the ac run the gain at 2.4 GHz.
     scale = g_rf / coefficients[1]
     stage = model.Stage("transconductor", {k: c * scale for k, c in coefficients.items()},
                         clip=2 * figures["sink_ua"] * 1e-6 * scale,
                         fitted_to=float(np.max(np.abs(dc["vin"]))))
-
-    noise = read_table(folder / "gm_noise.data", ["frequency", "onoise_spectrum"])
-    rf_noise = model.Bands(dict(zip(noise["frequency"], noise["onoise_spectrum"] ** 2)), LO_FREQ, IF_FREQ)
-    rf_source = model.Bands(dict(zip(ac["frequency"], model.source_noise(ac["ydiff"]))), LO_FREQ, IF_FREQ)
     return stage, h_in, rf_noise, rf_source
 
 
@@ -251,23 +259,15 @@ def sink_imbalance(sink_a):
 # LOW-GAIN STEP FITS
 
 def transconductor_low(folder):
-    """The low step's gain at 2.4 GHz and its noise, from gm_low.sp. The dc transfer is fitted
-    too, for its slope beside the gain at 2.4 GHz."""
+    """The low step's gain at 2.4 GHz and its noise, from gm.sp in that step. The dc transfer is
+    fitted too, for its slope beside the gain at 2.4 GHz."""
     dc = read_table(folder / "gm_low_dc.data", ["vin", "idiff"])
     span = min(-float(np.min(dc["vin"])), float(np.max(dc["vin"])))
     if span < LOW_GM_SWEEP_VOLTS - 1e-3:
         raise BenchError(f"gm_low_dc.data spans +/-{span:.3g} V, less than +/-{LOW_GM_SWEEP_VOLTS} V")
     inside = np.abs(dc["vin"]) <= LOW_GM_FIT_VOLTS + 1e-9
     g_dc = model.fit_odd(dc["vin"][inside], dc["idiff"][inside], (1, 3, 5))[1]
-
-    ac = read_table(folder / "gm_low_ac.data", ["frequency", "vpin", "ydiff"])
-    at_rf = np.argmin(np.abs(ac["frequency"] - RF_FREQ))
-    h_in = float(ac["vpin"][at_rf])
-    g_rf = float(ac["ydiff"][at_rf]) / h_in
-
-    noise = read_table(folder / "gm_low_noise.data", ["frequency", "onoise_spectrum"])
-    rf_noise = model.Bands(dict(zip(noise["frequency"], noise["onoise_spectrum"] ** 2)), LO_FREQ, IF_FREQ)
-    rf_source = model.Bands(dict(zip(ac["frequency"], model.source_noise(ac["ydiff"]))), LO_FREQ, IF_FREQ)
+    h_in, g_rf, rf_noise, rf_source = rf_response(folder, "gm_low")
     return g_rf, g_dc, h_in, rf_noise, rf_source
 
 
@@ -402,7 +402,7 @@ def fit_low(folder, env, shared):
         sinks[label] = sink_current(run_deck(name, folder, env, low_gain), label)
 
     def gm_run():
-        run("gm_low")
+        run("gm", low_gain=True)
         return transconductor_low(folder)
 
     def tones_run():

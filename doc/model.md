@@ -74,7 +74,7 @@ GAIN low opens the shunt across Rdeg_low, and nothing else in the mixer moves. T
 
 | Run (deck) | What it gives |
 |---|---|
-| `model/gm_low.sp`: dc sweep of the pins over +/-0.6 V, ac from 2.4 to 12.6 GHz, `.noise` | G and H_in at 2.4 GHz, S_gm and S_src at the LO harmonics' sidebands, and the dc slope over +/-0.3 V for comparison |
+| `model/gm.sp` run with `low_gain=1` as `gm_low.sp`: dc sweep of the pins over +/-0.6 V, ac from 2.4 to 12.6 GHz, `.noise` | G and H_in at 2.4 GHz, S_gm and S_src at the LO harmonics' sidebands, and the dc slope over +/-0.3 V for comparison |
 | `model/gm_tones_low.sp`: two tones at 2.40 and 2.44 GHz of -18 dBm each, 25 ns | a3/a1 |
 | `model/gm_steps_low.sp`: ten steps at 2.4 GHz, 3.75 ns each, 5 to 140 % of 2I/G on the pins | g(A) up to past the 1 dB point |
 | `model/chain.sp` run with `low_gain=1` as `chain_low.sp` | the whole mixer's gain in this step |
