@@ -247,18 +247,13 @@ runs/gain_steps.txt: build/review/extracted/compression.tt.txt build/review/extr
 # GAIN-STEP SWITCH
 # The step at 2.4 GHz and the switch's share of the shunt with the drawn switch and with 80 and
 # 180 um of extra fingers beside it, on the extracted core at the three corners.
-step_sizing_command = $(SIGNOFF) sim review/extracted.toml step_sizing --corner $(1) --at extra_fingers=0,16,36 --samples 0
+build/review/step_sizing/%.txt: RUN_CONFIG := review/extracted.toml
+build/review/step_sizing/%.txt: RUN_FLAGS := --samples 0 --at extra_fingers=0,16,36
+build/review/step_sizing/%.txt: run_heading = $(run_bench) $(run_corner) extra_fingers=[^:]*:
 
 step-sizing: runs/step_sizing.txt
 
-build/review/step_sizing/%.txt: review/extracted.toml review/step_sizing.sp benches/block.inc circuits/*.spice
-	@mkdir -p $(@D)
-	$(call step_sizing_command,$*) --out $(basename $@) > $@.log 2>&1 || true
-	echo '$$ $(call step_sizing_command,$*)' > $@.tmp
-	grep -E "^step_sizing $* extra_fingers=" $@.log >> $@.tmp || { cat $@.log; exit 1; }
-	mv $@.tmp $@
-
-runs/step_sizing.txt: $(foreach corner,$(ALL_CORNERS),build/review/step_sizing/$(corner).txt)
+runs/step_sizing.txt: $(call set_runs,step_sizing,step_sizing,$(ALL_CORNERS))
 	$(collect)
 
 # RELEASE RUNS
