@@ -107,10 +107,14 @@ def klayout(script, **defines):
     command = ["klayout", "-zz", "-r", str(LAYOUT_DIR / script)]
     for key, text in defines.items():
         command += ["-rd", f"{key}={text}"]
-    environment = dict(os.environ,
-                       KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
-    result = subprocess.run(command, env=environment, capture_output=True, text=True,
-                            timeout=KLAYOUT_TIMEOUT)
+    with tempfile.TemporaryDirectory() as scratch:
+        # The kit's PCell library writes its preprocessed modules under one fixed name in the
+        # temporary folder and deletes them, so KLayouts started side by side (fault builds run
+        # in parallel) load it half the time. Each KLayout gets a temporary folder of its own.
+        environment = dict(os.environ, TMPDIR=scratch,
+                           KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+        result = subprocess.run(command, env=environment, capture_output=True, text=True,
+                                timeout=KLAYOUT_TIMEOUT)
     if result.returncode != 0:
         raise RuntimeError(f"klayout {script} failed:\n{result.stdout}{result.stderr}")
 
@@ -124,6 +128,8 @@ def pcells(specs):
         names_path = Path(folder) / "names.json"
         spec_path.write_text(json.dumps(specs))
         klayout("pcells.py", specs=spec_path, out=gds_path, names=names_path)
+        if not gds_path.exists() or not names_path.exists():
+            raise RuntimeError("klayout pcells.py wrote no devices")
         library = gdstk.read_gds(str(gds_path))
         static = json.loads(names_path.read_text())
     cells = {cell.name: cell for cell in library.cells}

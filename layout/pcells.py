@@ -16,7 +16,8 @@ chosen = {}  # requested name -> static cell name
 for name, (pcell, parameters) in wanted.items():
     variant = layout.create_cell(pcell, "SG13_dev", parameters)
     if variant is None:
-        raise SystemExit(f"pcells: no PCell {pcell} in SG13_dev")
+        # A RuntimeError, since KLayout exits 0 on a SystemExit with a message.
+        raise RuntimeError(f"pcells: no PCell {pcell} in SG13_dev")
     index = variant.cell_index()
     if index not in statics:
         static = layout.cell(layout.convert_cell_to_static(index))

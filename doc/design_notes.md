@@ -331,3 +331,16 @@ breaks.
 `make release` reported nothing to be done, because `runs/release.txt` was already there and the
 rule lists no prerequisites, so the release record would have stayed that of the previous
 circuit. The record is now a phony target and runs anew each time.
+
+## Side-by-side layout builds lost the kit's PCells
+
+A clean-clone CI run on commit 51071b1 failed its faults: the build of gm_mirror_width_bias
+stopped with "Error opening input file" because `layout/pcells.py` had written no devices. The
+kit's PCell library writes each preprocessed module to one fixed name in the temporary folder
+and deletes it after loading, so two KLayouts starting together (the two gm faults build side by
+side) race on it, and the loser starts without SG13_dev. Sixteen KLayouts started together loaded
+SG13_dev 8 times in 16. `pcells.py` then stopped with a SystemExit, which KLayout turns into exit
+status 0, so the build read on into a missing file. `layout/kit.py` now gives each KLayout a
+temporary folder of its own (16 in 16 loaded, and six `make gds` in six copies side by side all
+passed), `pcells.py` raises an error that KLayout reports with status 1, and `kit.pcells` stops
+when the devices file is missing.
