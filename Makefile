@@ -1,13 +1,33 @@
 # tomix build, tests, sign-off and review runs
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tomix.toml
 NGSPICE := SPICE_USERINIT_DIR=$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 ngspice -b
 
-.PHONY: all build tables gds rules test conversion signoff pending check review crossings mismatch schematic model-records sweeps release conversion-short step-sizing overload clean
+.PHONY: all setup environment build tables gds rules test conversion signoff pending check review crossings mismatch schematic model-records sweeps release conversion-short step-sizing overload clean
 
 all: check
+
+# PYTHON ENVIRONMENT
+# Debian's python3 refuses pip (PEP 668), so the packages go into a virtual environment whose
+# bin leads PATH for every recipe, post script and fault build. Without one, the python3 already
+# on PATH is used as long as it holds the pinned packages.
+VENV ?= $(CURDIR)/.venv
+PYTHON ?= python3
+export PATH := $(VENV)/bin:$(PATH)
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
+
+environment:
+	@$(PYTHON) -c 'import importlib.metadata as meta; pins = [line.strip().split("==") for line in open("requirements.txt") if "==" in line]; raise SystemExit(not all(meta.version(name) == version for name, version in pins))' 2> /dev/null \
+		|| { echo "make: $$(command -v $(PYTHON)) lacks the packages of requirements.txt, run make setup first" >&2; exit 1; }
+
+tables gds rules test conversion signoff: | environment
 
 # BUILD
 # The gm/ID tables are generated sources, and rebuilding them must leave the committed copies unchanged.
@@ -23,6 +43,12 @@ DRAWN := tomix_gm tomix_quad tomix_load
 
 gds:
 	@for cell in $(DRAWN); do echo "$(PYTHON) layout/$$cell.py"; $(PYTHON) layout/$$cell.py || exit 1; done
+
+# The review runs read the drawn cells too, and take them from here.
+GDS_FILES := $(DRAWN:%=build/gds/%.gds)
+
+$(GDS_FILES): build/gds/%.gds: layout/%.py layout/kit.py layout/pcells.py layout/png.py circuits/%.spice | environment
+	$(PYTHON) layout/$*.py
 
 rules: gds
 	$(PYTHON) tools/rules.py $(DRAWN:%=build/gds/%.gds)
@@ -41,7 +67,7 @@ conversion: gds
 # list is printed whatever the verdict.
 CONFIGS_RUN := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff:
+signoff: gds
 	@rm -rf build/ci && mkdir -p build/ci
 	@for config in $(CONFIGS_RUN); do \
 		name=$$(basename $$config .toml); \

@@ -7,7 +7,9 @@ of the plan and the specification added case S1. Once the first circuit had land
 model and corners plan was reviewed again by one reviewer with the landed benches, which added
 L1 to L5. The plan of the gain step, the hot low-supply headroom and the model's operating point
 was reviewed once more with the landed circuit, which added G1 to G5. G1 and G2 are closed with
-the gain step. G3 concerns a drawn top level, which does not exist yet. The table keeps each
+the gain step. G3 concerns a drawn top level, which does not exist yet. The plan to draw the
+other four blocks was reviewed with the landed rail, which added K1 to K7. K1, K3, K6 and K7 are
+closed before any of those blocks is drawn, and K2, K4 and K5 apply once they are. The table keeps each
 finding with the test or run that now covers it. Runs named ``runs/NAME.txt`` are made by ``make
 review``, ``make crossings``, ``make mismatch``, ``make schematic``, ``make model-records`` and
 ``make step-sizing``, and hold the commands that produced them. Review runs simulate every block from its
@@ -243,3 +245,78 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        where it regulates (``runs/vqg_loop.txt``).
      - The headroom rows of ``signoff/tomix_crossings.toml``, ``runs/crossings.txt``,
        ``runs/mismatch.txt``, row ``vqg_ringing``, ``runs/vqg_loop.txt``.
+   * - K1
+     - VQG sat one PMOS V_SG above QX, so the skewed processes moved the pair's drain against the
+       quad's NMOS V_GS. At 1.08 V and 85 C with bcs passives the pair kept 45.5 mV at sf and
+       the quad 49.0 mV at fs, and with 8 samples at typical passives the quad fell to 22.0 mV
+       at fs. The five crossings hid it.
+     - serious
+     - VQG is now a quad replica's V_GS above the pair-drain reference. xm6's V_SG is taken
+       back by a copy of it in the reference, and a 0.15 V rppd drop keeps the replica's feed
+       clear of VDD (design notes, The rail split the headroom at the skewed corners). The
+       locked configuration ``signoff/tomix_skew.toml`` holds the three headroom rows at sf and
+       fs with bcs and with wcs passives. On the extracted core every margin keeps 63.9 mV or
+       more at the four skewed corners and 52.0 mV or more at the crossings, and every sample
+       of 8 at sf and fs 50.9 mV or more. The loop has 74 to 105 degrees of phase margin where
+       it regulates.
+     - The headroom rows of ``signoff/tomix_skew.toml`` and ``signoff/tomix_crossings.toml``,
+       ``runs/mismatch.txt``, ``runs/crossings.txt``, row ``vqg_ringing``,
+       ``runs/vqg_loop.txt``.
+   * - K2
+     - Once tomix_term and tomix_bias are drawn, every bench reads their extraction, so the
+       patched schematics of ``term_qx_follower`` and ``bias_startup`` no longer reach a figure.
+       The first patch draws 0.1 um fingers, and the second changes a connection that no size
+       read by a script can carry.
+     - serious
+     - Both faults become size slips that the cells' scripts draw legally, rebuilt with
+       ``make gds``. The blocks are not drawn yet, so nothing is changed. With the rail on a
+       quad replica, the slipped follower no longer takes the pair into triode, so its entry
+       aimed at ``model_gain`` is a listed miss in ``signoff/pending`` and a second entry aimed
+       at ``pair_margin`` catches the slip.
+     - No run covers the drawn case yet. It applies once tomix_term and tomix_bias are drawn.
+   * - K3
+     - Magic writes one transistor per gate stripe, and whole-chain runs cost about 0.25 s per
+       transistor of the drawn cells, so four more drawn blocks would take CI near 40 minutes.
+       A netlist with the fingers merged runs three to four times faster but is not the same
+       model.
+     - serious
+     - The merged netlist is not signed off on. Against Magic's it reads 0.29 to 0.53 dB more
+       conversion gain and 2.6 to 5.2 % more quad current gain, far outside 0.05 dB and 1 %. The
+       kit's lv card is written for one instance per drawn multi-finger device, so Magic's
+       netlist overcounts the outer fringe, while the fully merged one joins devices that the
+       layout draws as separate PCells (``runs/merged.txt``). Magic's netlist stays, and CI is
+       kept short with KLU on the transient benches that run no .noise and with the slipped
+       follower's second entry aimed at the headroom bench.
+     - ``runs/merged.txt``, the timed CI run in the README.
+   * - K4
+     - The kit's rppd adds about 70 ohm at each joint of series strips, while netgen merges them,
+       so a resistor drawn as strips moves the mirrored currents about 3 % with LVS clean.
+     - moderate
+     - A resistor drawn as series strips is written as those strips in the schematic, or is
+       drawn as one strip. The blocks with long resistors are not drawn yet.
+     - No run covers it yet. It applies once tomix_term, tomix_lobuf, tomix_ifbuf and
+       tomix_bias are drawn.
+   * - K5
+     - A bench of the LO buffer loaded by the quad's schematic leaves out the quad's wiring and
+       the top level's estimate, about 15 and 20 fF on each of LQP and LQN, so its swing would
+       read about 0.4 dB high.
+     - moderate
+     - The LO buffer's own row is to be loaded by the quad's extraction and the top level's
+       wire estimate.
+     - No run covers it yet. It applies once tomix_lobuf has its own row.
+   * - K6
+     - With the system Python first on PATH, ``pip install`` stops on PEP 668, so both README
+       commands failed on a fresh machine.
+     - moderate
+     - ``make setup`` makes a virtual environment in ``.venv`` and installs the pinned packages
+       into it, and the Makefile puts its bin first on PATH for every recipe, bench post script
+       and fault build. ``.ci/run`` and the README's first command start with it.
+     - ``.ci/run`` and the README's first command on fresh clones with only the system
+       directories on PATH (README, Getting started).
+   * - K7
+     - ``make conversion`` simulated without building the drawn cells, so on a fresh clone the
+       README's first command stopped after 4 s.
+     - moderate
+     - Every target that simulates depends on the drawn cells: ``conversion`` and ``signoff`` on
+       ``make gds``, and every review run on the GDS files.
+     - The README's first command on a fresh clone (README, Getting started).

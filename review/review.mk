@@ -38,7 +38,7 @@ run_corner = $(subst .,,$(suffix $*))
 run_command = $(SIGNOFF) sim $(RUN_CONFIG) $(run_bench) --corner $(run_corner) $(RUN_FLAGS)
 run_heading = $(run_bench) $(run_corner)$(if $(findstring --samples 8,$(RUN_FLAGS)), mismatch):
 
-build/review/%.txt: $(CONFIG) review/*.toml benches/*.sp benches/*.inc review/*.sp model/* circuits/*.spice tomix/*.py
+build/review/%.txt: $(CONFIG) review/*.toml benches/*.sp benches/*.inc review/*.sp model/* circuits/*.spice tomix/*.py $(GDS_FILES) | environment
 	@mkdir -p $(@D)
 	$(run_command) --out $(basename $@) > $@.log 2>&1 || true
 	echo '$$ $(run_command)' > $@.tmp
@@ -124,19 +124,32 @@ CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_lv_hot_bcs ff_lv_hot_w
 CROSSING_BENCHES := start_up headroom gm_g quad_conv load_z load_ac power_down conversion
 # The gain step on the drawn core, at the same crossings and two of the hot low-supply ones
 STEP_CROSSINGS := $(CROSSINGS) tt_lv_hot ff_lv_hot_bcs
+# The conversion gain on the drawn core at the hot low-supply crossings and the skewed corners
+SKEWED := sf_lv_hot_bcs sf_lv_hot_wcs fs_lv_hot_bcs fs_lv_hot_wcs
+GAIN_CORNERS := tt_lv_hot ss_lv_hot ss_lv_hot_bcs ff_lv_hot_bcs ff_lv_hot_wcs $(SKEWED)
 
 crossings: runs/crossings.txt
 
 runs/crossings.txt: $(call set_runs,crossings,$(CROSSING_BENCHES),$(CROSSINGS)) \
-		$(call set_runs,extracted,gain_step,$(STEP_CROSSINGS))
+		$(call set_runs,extracted,gain_step,$(STEP_CROSSINGS)) build/review/gain_corners.txt
 	$(collect)
+
+build/review/gain_corners.txt: $(call set_runs,extracted,conversion,$(GAIN_CORNERS))
+	cat $^ > $@.tmp
+	$(PYTHON) -m tomix.sweeps least conversion.cg_db $@.tmp >> $@.tmp
+	mv $@.tmp $@
 
 # MISMATCH
 # Eight fixed-seed samples of conversion and headroom at the slow-cold and fast-hot corners, on
-# the sign-off configuration, so the drawn cells are their extraction.
+# the sign-off configuration, so the drawn cells are their extraction, and of headroom at the
+# skewed processes at 1.08 V and 85 C with typical passives.
+build/review/extracted_mismatch/%.txt: RUN_CONFIG := review/extracted.toml
+build/review/extracted_mismatch/%.txt: RUN_FLAGS := --samples 8
+
 mismatch: runs/mismatch.txt
 
-runs/mismatch.txt: $(call set_runs,mismatch,conversion headroom,ss_cold ff_hot)
+runs/mismatch.txt: $(call set_runs,mismatch,conversion headroom,ss_cold ff_hot) \
+		$(call set_runs,extracted_mismatch,headroom,sf_lv_hot fs_lv_hot)
 	$(collect)
 
 # SCHEMATIC FIGURES

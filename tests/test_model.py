@@ -265,6 +265,30 @@ def test_record_without_the_other_figure_fails(tmp_path):
         sweeps.compare(sweeps.read_record(path), "model.iip3_dbm", "two_tone.iip3_dbm", 1.0)
 
 
+def test_least_figure_over_corners(tmp_path, capsys):
+    for order in ((0.9, -0.4), (-0.4, 0.9)):
+        path = tmp_path / "record.txt"
+        path.write_text("$ signoff sim ...\n"
+                        f"conversion sf_lv_hot_bcs: cg_db={order[0]}, power_mw=7.1\n"
+                        "gain_step sf_lv_hot_bcs: step_db=5.5\n"
+                        f"conversion fs_lv_hot_wcs: cg_db={order[1]}, power_mw=7.3\n")
+        expected = "fs_lv_hot_wcs" if order[1] < order[0] else "sf_lv_hot_bcs"
+        assert sweeps.least(sweeps.read_record(path), "conversion.cg_db") == (expected, -0.4)
+        assert sweeps.main(["least", "conversion.cg_db", str(path)]) == 0
+        assert capsys.readouterr().out == f"least conversion.cg_db = -0.4 at {expected}, over 2 corners\n"
+
+
+def test_least_figure_missing_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("conversion tt: cg_db=0.78\nconversion ss_cold: power_mw=6.4\n")
+    with pytest.raises(ValueError, match="no conversion.cg_db at ss_cold"):
+        sweeps.least(sweeps.read_record(path), "conversion.cg_db")
+    path.write_text("gain_step tt: step_db=5.7\n")
+    with pytest.raises(ValueError, match="no conversion.cg_db in the record"):
+        sweeps.least(sweeps.read_record(path), "conversion.cg_db")
+    assert sweeps.main(["least", "conversion.cg_db", str(tmp_path / "none.txt")]) == 1
+
+
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "record.txt"
     path.write_text("model tt: iip3_dbm=abc\n")

@@ -97,6 +97,22 @@ def compare(figures, first, second, tolerance):
     return rows
 
 
+def least(figures, figure):
+    """(corner, value) of the least figure named bench.name over the corners of a record."""
+    bench, name = figure.split(".")
+    values = {}
+    for (record_bench, corner), found in figures.items():
+        if record_bench != bench:
+            continue
+        if name not in found:
+            raise ValueError(f"no {figure} at {corner}")
+        values[corner] = found[name]
+    if not values:
+        raise ValueError(f"no {figure} in the record")
+    corner = min(values, key=values.get)
+    return corner, values[corner]
+
+
 # SWEEPS
 
 def blocker(folder):
@@ -286,6 +302,9 @@ def main(argv=None):
     sweep.add_argument("first", help="bench.figure")
     sweep.add_argument("second", help="bench.figure")
     sweep.add_argument("record")
+    sweep = sweeps.add_parser("least", help="least figure over the corners of a record")
+    sweep.add_argument("figure", help="bench.figure")
+    sweep.add_argument("record")
     sweep = sweeps.add_parser("gain_steps", help="gain against input power in both steps")
     sweep.add_argument("--title", required=True, help="where the sweeps ran, for the plot")
     sweep.add_argument("main", help="run folder of the main step's power sweep")
@@ -310,6 +329,11 @@ def main(argv=None):
                 print(f"{corner:>8} {a:9.3f} {b:9.3f} {difference:+8.3f}  {'within' if within else 'OUTSIDE'}")
             largest = worst({corner: abs(difference) for corner, _, _, difference, _ in rows}, low_is_worse=False)
             print(f"largest difference = {largest:.3f} {args.unit}")
+        elif args.sweep == "least":
+            figures = read_record(args.record)
+            corner, value = least(figures, args.figure)
+            count = sum(1 for bench, _ in figures if bench == args.figure.split(".")[0])
+            print(f"least {args.figure} = {value:g} at {corner}, over {count} corners")
         elif args.sweep == "gain_steps":
             write_gain_steps(gain_steps(args.main, args.low), args.title, args.text, args.png)
         elif args.sweep == "dynamic_range":

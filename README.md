@@ -17,7 +17,7 @@ isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), s
                                             |
  RFP/RFN --+-- gm: M5/M6, Rdeg_low || switched shunt, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
            |                 ^ GS                                                              1k || 0.5p load
-          term: 2x50R rppd, CT from an M5 replica over an rppd, VQG from a flipped voltage follower
+          term: 2x50R rppd, CT from an M5 replica over an rppd, VQG from a quad replica and a follower
  EN, GAIN - bias: beta multiplier, start-up, power-down switches, GAIN inverters --> IB_GM IB_CT IB_LO IB_SF, PD, GS
 ```
 
@@ -32,9 +32,10 @@ shunt's ac midpoint, so its terminals swing only by i R_on / 2.
 The headroom at 1.08 V is shared out in tomix_term. CT is an M5 replica's V_GS above an rppd
 drop, which puts the sinks' drains 0.18 to 0.27 V above ground. QX lies a long-channel V_GS below
 CT, so the pair keeps its own V_GS less that one across it, which grows with its overdrive. VQG is
-regulated one PMOS V_SG above QX by a flipped voltage follower, whose pass device carries only the
-follower's 46 uA, so VQG can come within 20 mV of a 1.08 V supply where the stack needs it, and
-the extra supply at 1.32 V goes to the quad and not to the pair.
+a quad replica's V_GS above that reference, so the pair's drain, one quad V_GS below VQG, stays
+put when the NMOS and PMOS corners move apart. A flipped voltage follower drives VQG, and its
+pass device carries only the follower's 46 uA, so VQG can come within 20 mV of a 1.08 V supply
+where the stack needs it, and the extra supply at 1.32 V goes to the quad and not to the pair.
 
 ## Results
 
@@ -213,25 +214,43 @@ the least space beside wide metal (M1.e, Mn.e, M1.f, Mn.f and TM2.bR).
 
 ## Getting started
 
-The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off
-command `signoff`, which judges every bench, layout and extraction against the specification's
-limits. Only its last line SIGNOFF PASS means signed off. On a fresh machine, these two commands
-do all the set-up:
+The project needs ngspice, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, `python3` with its
+venv module (Debian's python3-venv) and the sign-off command `signoff`, which judges every bench,
+layout and extraction against the specification's limits. Only its last line SIGNOFF PASS means
+signed off. On a fresh machine, these two commands do all the set-up:
 
 ```
-python3 -m pip install -r requirements.txt && make conversion   # typical conversion bench, prints its figures
-bash .ci/run                                                     # builds, tests and signs off
+make setup conversion   # Python environment in .venv, then the typical conversion bench
+bash .ci/run            # builds, tests and signs off
 ```
 
-On a fresh clone with this machine's default PATH the first command took 1 min 41 s. With only
-the system's own directories on PATH, Debian's externally managed `python3` refuses `pip
-install` (PEP 668), and both commands stop there, so they need a Python that can install
-packages, such as a virtual environment's.
+Debian's own `python3` refuses `pip install` (PEP 668), so `make setup` makes a virtual
+environment in `.venv` from the first `python3` on PATH and installs `requirements.txt` into it.
+The Makefile puts `.venv/bin` first on PATH, so every recipe, bench post script and fault build
+runs that environment's `python3`. Activate it (`. .venv/bin/activate`) before running `signoff`
+or a script by hand. Without `.venv` the `python3` already on PATH is used, and the build, test
+and sign-off targets stop with a message if it lacks the pinned packages.
 
-`.ci/run` installs what it uses and runs `make check`, the test command: it rebuilds the gm/ID
-tables and checks them against the committed ones, draws the three cells, measures their rules,
-runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the main one,
-the hot low-supply crossings and one for each drawn cell) and prints `signoff/pending`.
+`.ci/run` installs the Debian packages it is missing (make, patch, git, rsync, python3 and
+python3-venv) as root or through sudo, and otherwise stops with their names. ngspice, KLayout,
+Magic, netgen and `signoff` come with the machine and must be on PATH (on this machine they are
+in `/usr/local/bin`). It then runs `make setup` and `make check`, the test command: it rebuilds
+the gm/ID tables and checks them against the committed ones, draws the three cells, measures
+their rules, runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the
+main one, the hot low-supply crossings and one for each drawn cell) and prints
+`signoff/pending`.
+
+We tried both commands on fresh clones of commit 9064cdb with these set-up files. The first
+command took 7 min 24 s with an empty HOME and the same with only the system's own directories
+on PATH, while other simulations kept the load average near 15 on 8 cores. `make setup` alone
+took 13 s. With an earlier form of the package check, which stopped whenever `.venv` was
+missing, the first command took 1 min 49 s and 1 min 46 s on a lighter load.
+
+`bash .ci/run` with an empty HOME and the system-only PATH together, also with that earlier
+check, exited 0 after 41 min 56 s under the heavy load. Its verdicts were SIGNOFF OPEN for
+tomix, whose only open item is the listed mirror-width fault, and SIGNOFF PASS for the crossings
+and each cell. The main configuration's rows took 1830 s and its faults 639 s, against 834 and
+624 s in the CI run above. Each fault's copy of the project includes `.venv` (about 300 MB).
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
 them: `make review` (with the quad-gate rail's loop gain), `make crossings` (with the gain step

@@ -11,7 +11,7 @@ Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared
                                             |
  RFP/RFN --+-- gm: M5/M6, Rdeg_low || switched shunt, sinks M7/M8 --> quad M1-M4 --> load 2x350R --C--> ifbuf (NMOS SF) --> IFP/IFN
            |                 ^ GS
-          term: 2x50R rppd, centre tap CT, quad-gate rail VQG from a flipped voltage follower
+          term: 2x50R rppd, centre tap CT, quad-gate rail VQG from a quad replica and a follower
  EN, GAIN - bias: beta multiplier, start-up, power-down switches, GAIN inverters
 ```
 
@@ -46,7 +46,7 @@ The transconductor, the quad and the loads are drawn. The bias, termination, LO 
 | IF frequency | | 100 | | MHz |
 | IF load, differential | | 1 kohm, 0.5 pF | | |
 
-The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors). The saturation margins of sinks, pair and quad are also held at the five hot low-supply crossings, all at 1.08 V and 85 C: the tt process, ss with wcs and with bcs passives, and ff with bcs and with wcs passives.
+The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, bcs resistors and capacitors). The saturation margins of sinks, pair and quad are also held at the five hot low-supply crossings, all at 1.08 V and 85 C: the tt process, ss with wcs and with bcs passives, and ff with bcs and with wcs passives. They are held as well at the four skewed crossings, where the NMOS and PMOS corners part: sf and fs at 1.08 V and 85 C, each with bcs and with wcs passives.
 
 ## Electrical characteristics
 

@@ -137,6 +137,13 @@ place 0.05 dB in the transconductor (G from 8.87 to 8.82 mS), 0.30 dB in the qua
 from 0.569 to 0.550) and 0.05 dB in the loads. The other 0.2 dB is not split out. The ff_hot
 margin against -2 dB is still near 2 dB.
 
+Most of the quad's share is not wiring. Magic writes each gate stripe as a transistor of its
+own, and the kit's lv card gives every instance one outer fringe capacitance however many
+fingers it has, so the 16 fingers of a quad switch carry 16 fringes where the drawn device, two
+PCells of ng=8, carries two. With one instance per drawn PCell the quad's current gain is 0.569
+at tt, close to the schematic's 0.568, and the conversion gain 0.25 to 0.47 dB higher (`runs/merged.txt`).
+We still sign off on Magic's netlist, whose figures are the lower ones.
+
 ## The wide-metal measure missed two wide lines side by side
 
 `tools/rules.py` first found the space beside a wide line with KLayout's shielded separation
@@ -344,3 +351,40 @@ status 0, so the build read on into a missing file. `layout/kit.py` now gives ea
 temporary folder of its own (16 in 16 loaded, and six `make gds` in six copies side by side all
 passed), `pcells.py` raises an error that KLayout reports with status 1, and `kit.pcells` stops
 when the devices file is missing.
+
+## The rail split the headroom at the skewed corners
+
+The flipped voltage follower set VQG one PMOS V_SG above QX, and the pair's drain sits one quad
+V_GS below VQG, so a process that moves the NMOS and the PMOS apart moves the pair's drain. At
+1.08 V and 85 C with bcs passives the pair kept 45.5 mV at sf and the quad 49.0 mV at fs, and with
+8 fixed-seed samples at typical passives the quad fell to 22.0 mV at fs and the pair to 38.8 mV
+at sf (scratch copy of the previous commit, `review/extracted.toml`, not kept). The five locked
+crossings never showed it, because both halves of the stack move together at ss and ff.
+
+VQG must instead be a quad replica's V_GS above the pair-drain reference. That node sits as close
+to VDD as VQG does, so nothing can feed it as a current source. Three attempts, each run with the
+headroom bench at the three corners, the five crossings and the four skewed corners (scratch
+runs, not kept):
+- The replica xm12 on QX, with QR one copy of xm6's V_SG below it, fed from an IB_CT mirror.
+  The mirror sat in triode 10 to 60 mV below VDD, the replica got a few uA, VQG fell 70 mV and
+  the pair kept 0.6 mV at sf with bcs passives.
+- The feed as a scaled copy of the pass device xm5, driven from FA. Both sit in triode at a few
+  tens of mV, so the copy's current followed every mV between VQG and QT, and the replica carried
+  6 to 16 uA instead of 23. The pair at ss with bcs passives kept 33.8 mV and the quad at ff 47 mV.
+- A 0.15 V drop (xr7, the follower's current in rppd) between VQG and xm6, so QT sits clear of
+  VDD and an IB_CT mirror feeds it, and the same drop taken back at xr8 under QX. This is the
+  present circuit.
+
+The third attempt needed four more steps before every margin kept 50 mV. The replica starved
+where xm13's current was not a clean half of xm6's, so xm13 and xm14 became half copies of xm6
+and xm9, and xm6 and xm13 went to L = 0.26 um against the follower's varying V_DS. At ss with bcs
+passives the loop rests on the supply, so xm5 went from 10 to 40 um to raise that ceiling to
+1060 mV. With 8 samples at fs the sinks kept 48.1 mV, and xr3 grew 2.5 % to lift CT by 5 mV. The
+headroom at the four skewed corners is now 52.0 mV or more for every row (signoff/tomix_skew.toml
+and `runs/crossings.txt`), and with 8 samples at sf and fs 50.9 mV or more (`runs/mismatch.txt`).
+
+The skewed corners are held, but the pair at ss with bcs passives, where VQG rests on the supply,
+keeps 52.0 mV against 59.1 mV before, and the quad at ff with bcs passives 57.0 against 76.9 mV,
+because a quad replica no longer lifts VQG with the slow PMOS at ss. The loop has 74 to 105
+degrees of phase margin where it regulates (`runs/vqg_loop.txt`), and the reference branch costs
+about 60 uW.
