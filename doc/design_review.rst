@@ -187,11 +187,11 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        extracted cell, a 120 um switch, and the shunt halves trimmed so that the main step's G
        stays at 8.83 mS at tt. The pair's units alternate in pairs and only SN's risers cross
        the gap, which cut the SP to SN coupling from 68 to 46 fF and gained 0.9 dB of step.
-       The whole chain steps 5.73, 5.47 and 6.14 dB at tt, ss_cold and ff_hot. The schematic
+       The whole chain steps 5.74, 5.49 and 6.08 dB at tt, ss_cold and ff_hot. The schematic
        reads the step about 3.4 dB high, so the step is judged on the extraction only. A tenth
        of the shunt for the switch's on-resistance, as the plan had it, would cost the 5 dB
        (design notes, The switch could not be a tenth of the shunt), so that share is listed
-       in ``signoff/pending`` at 17.5 %.
+       in ``signoff/pending`` at 17.7 %.
      - Row ``gain_step`` at every corner on the extracted core, ``gain_step`` at eight
        crossings in ``runs/crossings.txt``, ``runs/step_sizing.txt``, row ``nf_ssb_low``.
    * - G2

@@ -272,14 +272,14 @@ runs/step_sizing.txt: $(call set_runs,step_sizing,step_sizing,$(ALL_CORNERS))
 # RELEASE RUNS
 # signoff run --release on every configuration, each with its checks, failures, figures and
 # verdict, then the main configuration's figures by corner.
-CONFIGS := tomix_gm tomix_quad tomix_load tomix_crossings tomix
+CONFIGS := tomix_gm tomix_quad tomix_load tomix_crossings tomix_skew tomix
 
 release: runs/release.txt
 
 # It reads nothing that make tracks, so it always runs anew.
 .PHONY: runs/release.txt
 
-runs/release.txt:
+runs/release.txt: | $(GDS_FILES)
 	@mkdir -p runs build/release
 	echo "Release runs of $$(date +%F) on commit $$(git rev-parse --short HEAD), one for each configuration. The lines are the" > $@.tmp
 	echo "checks, failures, figures and verdict that each printed, from build/release/CONFIG.log." >> $@.tmp

@@ -35,7 +35,9 @@ CT, so the pair keeps its own V_GS less that one across it, which grows with its
 a quad replica's V_GS above that reference, so the pair's drain, one quad V_GS below VQG, stays
 put when the NMOS and PMOS corners move apart. A flipped voltage follower drives VQG, and its
 pass device carries only the follower's 46 uA, so VQG can come within 20 mV of a 1.08 V supply
-where the stack needs it, and the extra supply at 1.32 V goes to the quad and not to the pair.
+where the stack needs it. At 1.32 V the extra supply goes mostly to the quad, except at ff_hot,
+where the follower runs short of headroom and VQG rises by about 120 mV (design notes, The rail
+split the headroom at the skewed corners).
 
 ## Results
 
@@ -45,34 +47,35 @@ and tomix_load from their drawn layouts (Magic extraction, capacitance only) and
 blocks from their schematics with the top level's estimated wire loads. The model is fitted at
 each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
 figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
-commit 045fb82 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
+commit eea69d9 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
 (`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because a release
-allows no open item and the mirror-width fault aimed at p1db is a listed miss in
-`signoff/pending` (design notes, The model bench stopped on a slipped bias). The same slip is
-caught by the model_bias row. The three cell configurations and the crossings configuration gave
-SIGNOFF PASS.
+allows no open item, and two fault entries are listed misses in `signoff/pending`: the
+mirror-width slip aimed at p1db (design notes, The model bench stopped on a slipped bias) and
+the slipped QX follower aimed at model_gain. Each slip is caught by a second entry, at the
+model_bias and pair_margin rows. The three cell configurations, the crossings configuration and
+the skewed-corner configuration gave SIGNOFF PASS.
 
 Every row of the specification is judged in the main step (GAIN high):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB), schematic / extracted | at least -2 | 1.39 / 0.79 | 2.62 / 2.09 | 0.67 / 0.04 |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.14 to 1.91 / 0.33 to 1.23 | | |
+| Conversion gain (dB), schematic / extracted | at least -2 | 1.40 / 0.80 | 2.64 / 2.11 | 0.46 / -0.21 |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.03 to 1.88 / 0.43 to 1.21 | | |
 | IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.83 / 1.41 | | |
-| IIP3, model (dBm) | at least -6 | 1.86 | 0.76 | 3.10 |
-| Input P1dB, model (dBm) | at least -17 | -7.70 | -8.84 | -6.44 |
+| IIP3, model (dBm) | at least -6 | 1.86 | 0.82 | 2.68 |
+| Input P1dB, model (dBm) | at least -17 | -7.69 | -8.80 | -6.83 |
 | SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.3 | 17.3 |
-| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.29 | 0.21 |
-| Sink current in the model's block runs (uA), own row | 700 to 1300 | 922.5 | 840.0 | 1090.9 |
+| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.27 | 0.26 |
+| Sink current in the model's block runs (uA), own row | 700 to 1300 | 926.1 | 842.6 | 1100.7 |
 | Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
-| Power-down supply current (uA) | at most 2 | | | 0.58 / 0.57 |
-| Active power (mW) | at most 10.5 | 8.33 / 8.33 | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -56.1 / -67.7 | | |
-| Sink saturation margin (mV), own row | at least 50 | 78.2 / 78.2 | 64.9 / 64.9 | 96.6 / 96.6 |
-| Pair saturation margin (mV), own row | at least 50 | 123.2 / 123.3 | 109.9 / 110.0 | 123.6 / 123.8 |
-| Quad margin at the LO crossing (mV), own row | at least 50 | 222.2 / 223.8 | 208.7 / 210.4 | 225.7 / 227.4 |
-| Quad-gate rail overshoot after a 10 uA step (%), own row | at most 10 | 1.24 | 0.0 | 0.77 |
+| Power-down supply current (uA) | at most 2 | | | 0.55 / 0.53 |
+| Active power (mW) | at most 10.5 | 8.40 / 8.40 | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -58.9 / -66.2 | | |
+| Sink saturation margin (mV), own row | at least 50 | 82.5 / 82.5 | 67.9 / 67.9 | 108.9 / 108.9 |
+| Pair saturation margin (mV), own row | at least 50 | 121.5 / 121.7 | 97.4 / 97.5 | 212.4 / 212.6 |
+| Quad margin at the LO crossing (mV), own row | at least 50 | 217.8 / 219.5 | 217.0 / 218.6 | 120.3 / 122.1 |
+| Quad-gate rail overshoot after a 10 uA step (%), own row | at most 10 | 3.32 | 0.16 | 0.18 |
 
 The low-gain step's rows are the project's own. Each input-referred limit is the specification's
 main-step limit moved by the nominal 6 dB step. The two steps side by side, all from the same
@@ -80,41 +83,54 @@ release run, on the extracted core and the model fitted from it:
 
 | Figure | Main step limit | tt | ss_cold | ff_hot | Low-gain step limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain (dB), extracted | at least -2 | 0.79 | 2.09 | 0.04 | | -4.94 | -3.39 | -6.09 |
-| Gain step, main less low (dB), extracted | | | | | 5 to 7 | 5.73 | 5.47 | 6.14 |
-| IIP3, model (dBm) | at least -6 | 1.86 | 0.76 | 3.10 | at least 0 | 7.14 | 5.50 | 8.88 |
-| IIP3, two-tone, extracted (dBm) | at least -6, -24 dBm per tone | 1.41 | | | at least 0, -18 dBm per tone | 6.20 | | |
-| Input P1dB, model (dBm) | at least -17 | -7.70 | -8.84 | -6.44 | at least -11 | -1.90 | -3.48 | -0.29 |
-| SSB noise figure, model, estimate (dB) | at most 22 | 16.0 | 14.3 | 17.3 | at most 28 | 21.5 | 19.6 | 23.3 |
-| Model gain against the whole chain (dB) | at most 0.5 | 0.26 | 0.29 | 0.21 | at most 0.5 | 0.17 | 0.22 | 0.11 |
-| Power-down supply current (uA), extracted | at most 2 | | | 0.57 | at most 2 | | | 0.54 |
+| Conversion gain (dB), extracted | at least -2 | 0.80 | 2.11 | -0.21 | | -4.95 | -3.37 | -6.29 |
+| Gain step, main less low (dB), extracted | | | | | 5 to 7 | 5.74 | 5.49 | 6.08 |
+| IIP3, model (dBm) | at least -6 | 1.86 | 0.82 | 2.68 | at least 0 | 7.15 | 5.44 | 8.75 |
+| IIP3, two-tone, extracted (dBm) | at least -6, -24 dBm per tone | 1.41 | | | at least 0, -18 dBm per tone | 6.22 | | |
+| Input P1dB, model (dBm) | at least -17 | -7.69 | -8.80 | -6.83 | at least -11 | -1.90 | -3.61 | -0.31 |
+| SSB noise figure, model, estimate (dB) | at most 22 | 16.0 | 14.3 | 17.3 | at most 28 | 21.6 | 19.6 | 23.2 |
+| Model gain against the whole chain (dB) | at most 0.5 | 0.26 | 0.27 | 0.26 | at most 0.5 | 0.17 | 0.21 | 0.14 |
+| Power-down supply current (uA), extracted | at most 2 | | | 0.53 | at most 2 | | | 0.50 |
 | Settling after a GAIN edge, slower edge (ns), extracted | | | | | at most 50 | 20 | 20 | 20 |
-| Sink current, low against main (%), extracted | | | | | at most 1 | 3e-6 | 4e-7 | 2e-5 |
+| Sink current, low against main (%), extracted | | | | | at most 1 | 3e-6 | 2e-7 | 2e-5 |
 
 The headroom bench holds each margin as the least of both steps, and the two steps give the same
 margins to the digits shown, since no dc flows through Rdeg_low or the shunt. The schematic reads
-the gain step about 3.4 dB high, 9.05, 8.91 and 9.35 dB (`runs/schematic.txt`), because it has none of the source nodes'
+the gain step about 3.4 dB high, 9.07, 8.93 and 9.29 dB (`runs/schematic.txt`), because it has none of the source nodes'
 extracted capacitance, so the step is judged on the extraction only (design notes, The gain step
 fell short at 2.4 GHz). On the extracted core at eight crossings of supply, temperature and
-passives the step is 5.17 to 6.14 dB, least at ff, 1.08 V, 85 C with wcs passives
+passives the step is 5.17 to 6.16 dB, least at ff, 1.08 V, 85 C with wcs passives
 (`runs/crossings.txt`).
 
 The headroom rows are held again at the five hot low-supply crossings, 1.08 V and 85 C, in the
-locked configuration `signoff/tomix_crossings.toml`, on the same extracted core and in both
-steps. The figures are from its release run in `runs/release.txt`:
+locked configuration `signoff/tomix_crossings.toml`, and at the four skewed crossings, sf and fs
+at 1.08 V and 85 C, in `signoff/tomix_skew.toml`, on the same extracted core and in both steps.
+The figures are from their release runs of `runs/release.txt`:
 
 | Margin (mV), limit at least 50 | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| Sinks | 63.7 | 56.7 | 57.3 | 71.0 | 65.2 |
-| Pair | 88.4 | 89.7 | 59.1 | 78.3 | 84.6 |
-| Quad at the LO crossing | 89.3 | 118.9 | 105.5 | 76.9 | 117.3 |
+| Sinks | 67.9 | 60.4 | 60.9 | 76.7 | 71.7 |
+| Pair | 84.8 | 81.5 | 52.0 | 90.4 | 106.6 |
+| Quad at the LO crossing | 87.2 | 122.0 | 107.6 | 57.0 | 86.6 |
+
+| Margin (mV), limit at least 50 | sf, bcs passives | sf, wcs passives | fs, bcs passives | fs, wcs passives |
+|---|---|---|---|---|
+| Sinks | 69.9 | 67.4 | 68.9 | 64.0 |
+| Pair | 63.9 | 90.4 | 79.7 | 93.3 |
+| Quad at the LO crossing | 77.3 | 97.2 | 80.2 | 113.1 |
+
+At ss with bcs passives VQG rests on the supply, so the pair's 52.0 mV there is the most that
+supply leaves it. Before VQG was referenced to a quad replica, the skewed crossings left the pair
+45.5 mV at sf and the quad 49.0 mV at fs (design notes, The rail split the headroom at the skewed
+corners). The least conversion gain over the five crossings and the four skewed ones on the
+extracted core is -1.40 dB, at ff with wcs passives (`runs/crossings.txt`).
 
 The model is held against the transistors outside CI (`make model-records`), with a stated
-tolerance of 1 dB. In the main step its IIP3 is 0.31 to 0.79 dB above the two-tone at the three
-corners (`runs/model_iip3.txt`) and its P1dB 0.15 to 0.27 dB below a stepped power sweep
-(`runs/model_p1db.txt`). In the low-gain step its IIP3 is 0.83 to 0.95 dB above the two-tone at
--18 dBm per tone (`runs/model_iip3_low.txt`), close to the tolerance, and its P1dB 0.08 to 0.13 dB
-above the power sweep (`runs/model_p1db_low.txt`).
+tolerance of 1 dB. In the main step its IIP3 is 0.29 to 0.78 dB above the two-tone at the three
+corners (`runs/model_iip3.txt`) and its P1dB 0.15 to 0.26 dB below a stepped power sweep
+(`runs/model_p1db.txt`). In the low-gain step its IIP3 is 0.83 to 0.94 dB above the two-tone at
+-18 dBm per tone (`runs/model_iip3_low.txt`), close to the tolerance, and its P1dB within 0.42 dB
+of the power sweep (`runs/model_p1db_low.txt`).
 
 A 0 dBm RF burst of 100 ns followed by -30 dBm leaves the gain within 1 dB of its final value 20
 ns after the burst, in both steps at the three corners (`make overload`, `runs/overload.txt`).
@@ -122,8 +138,8 @@ ns after the burst, in both steps at the three corners (`make overload`, `runs/o
 The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
 headroom rows are operating points, which the capacitance-only extraction moves only through
 the resistor strips of the drawn loads. The quad-gate rail is in tomix_term, which stays
-schematic, so its row has one figure. At 1.08 V the rail rests on the supply and its loop has no
-gain there. Where it regulates, its loop has 82 to 111 degrees of phase margin at the three
+schematic, so its row has one figure. At ss and 1.08 V the rail rests on the supply and its loop
+has no gain there. Where it regulates, its loop has 74 to 105 degrees of phase margin at the three
 corners and the crossings (`runs/vqg_loop.txt`, `make review`).
 
 Each drawn cell has its own configuration with one row on that block alone, loaded by its real
@@ -133,19 +149,20 @@ figures from `signoff sim ... --schematic`.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tomix_gm | G at 2.4 GHz in the main step (mS), schematic / extracted | at least 6.91 | 8.88 / 8.83 | 8.98 / 8.94 | 9.28 / 9.23 |
-| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.550 | 0.581 / 0.566 | 0.552 / 0.531 |
+| tomix_gm | G at 2.4 GHz in the main step (mS), schematic / extracted | at least 6.91 | 8.89 / 8.85 | 8.97 / 8.94 | 9.36 / 9.32 |
+| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.549 | 0.582 / 0.567 | 0.538 / 0.516 |
 | tomix_load | differential impedance at 100 MHz (ohm), schematic / extracted | 595 to 805 | 692 / 688 | 748 / 743 | 636 / 632 |
 
 The crossings of supply, temperature and passives against transistors were run once outside
 CI on the schematic (`make crossings`, `runs/crossings.txt`). Every block works there, and the
-sinks keep at least 57.3 mV, the pair 59.0 mV and the quad 97.1 mV in both steps.
+sinks keep at least 60.9 mV, the pair 51.9 mV and the quad 71.7 mV in both steps.
 
-Eight mismatch samples on the extracted core at ss_cold and ff_hot are in `runs/mismatch.txt`
-(`make mismatch`). Every sample keeps 50 mV on every margin at both corners in both steps. At
-ss_cold the sinks keep 56.6 to 80.2 mV, the pair 90.1 to 124.4 mV and the quad 181.4 to 231.5 mV,
-and the gain is 1.79 to 2.34 dB. At ff_hot the quad keeps 166.0 to 267.6 mV and the gain is -0.48
-to 0.56 dB.
+Eight mismatch samples on the extracted core at ss_cold and ff_hot, and of the headroom at sf and
+fs at 1.08 V and 85 C with typical passives, are in `runs/mismatch.txt` (`make mismatch`). Every
+sample keeps 50 mV on every margin at all four in both steps. At ss_cold the sinks keep 54.6 to
+84.8 mV, the pair 77.0 to 106.5 mV and the quad 185.6 to 241.0 mV, and the gain is 1.92 to 2.34
+dB. At ff_hot the quad keeps 76.8 to 147.8 mV and the gain is -0.61 to 0.09 dB. At sf the pair
+keeps 52.4 mV and the quad 51.2 mV at the least, and at fs the quad 51.6 mV and the sinks 51.7 mV.
 
 The conversion bench starts from the enabled operating point and measures from 50 to 70 ns. On
 the extracted core it agrees with its earlier form, which raised EN at 5 ns and measured from

@@ -52,7 +52,7 @@ The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 
 Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
 
-- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release runs `signoff run signoff/tomix.toml --release` and `signoff run signoff/tomix_crossings.toml --release` of 2026-12-25 on commit 045fb82 (`runs/release.txt`), which met every row;
+- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release runs `signoff run signoff/tomix.toml --release`, `signoff run signoff/tomix_crossings.toml --release` and `signoff run signoff/tomix_skew.toml --release` of 2026-12-25 on commit eea69d9 (`runs/release.txt`), which met every row;
 - model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
 - schematic: every block from its schematic (`runs/schematic.txt`).
 
@@ -60,66 +60,74 @@ Main step (GAIN high), on which every row of the specification is judged:
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, input pins to IF load | at least -2 | 0.04 | 0.79 | 2.09 | dB | extracted |
-| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.33 | | 1.23 | dB | extracted |
+| Voltage conversion gain, input pins to IF load | at least -2 | -0.21 | 0.80 | 2.11 | dB | extracted |
+| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.43 | | 1.21 | dB | extracted |
 | IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.41 | | dBm | extracted, tt only |
-| IIP3 | at least -6 | 0.76 | 1.86 | 3.10 | dBm | model |
-| Input P1dB | at least -17 | -8.84 | -7.70 | -6.44 | dBm | model |
+| IIP3 | at least -6 | 0.82 | 1.86 | 2.68 | dBm | model |
+| Input P1dB | at least -17 | -8.80 | -7.69 | -6.83 | dBm | model |
 | SSB noise figure, estimate from block .noise | at most 22 | 14.3 | 16.0 | 17.3 | dB | model |
-| Model gain against the whole-chain transient | at most 0.5 | 0.21 | 0.26 | 0.29 | dB | model and extracted |
+| Model gain against the whole-chain transient | at most 0.5 | 0.26 | 0.26 | 0.27 | dB | model and extracted |
 | Wake-up, EN to gain within 1 dB of final | at most 200 | 40 | 40 | 60 | ns | extracted |
 | Reference start-up, EN step and supply ramp | at most 200 | 119.5 | 123.5 | 126.5 | ns | schematic (tomix_bias is not drawn) |
-| Power-down supply current | at most 2 | | | 0.57 | uA | extracted, ff_hot only |
-| Active power | at most 10.5 | | 8.33 | | mW | extracted, tt only |
-| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -67.7 | | dBm | extracted, tt |
-| LO feedthrough, sinks' 3-sigma imbalance | | -61.3 | -60.7 | -59.0 | dBm | model |
-| Saturation margin of the sinks, corners and crossings, both steps | at least 50 | 56.7 | 78.2 | 96.6 | mV | extracted |
-| Saturation margin of the pair, corners and crossings, both steps | at least 50 | 59.1 | 123.3 | 123.8 | mV | extracted |
-| Saturation margin of the quad at the LO crossing, corners and crossings, both steps | at least 50 | 76.9 | 223.8 | 227.4 | mV | extracted |
+| Power-down supply current | at most 2 | | | 0.53 | uA | extracted, ff_hot only |
+| Active power | at most 10.5 | | 8.40 | | mW | extracted, tt only |
+| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -66.2 | | dBm | extracted, tt |
+| LO feedthrough, sinks' 3-sigma imbalance | | -61.3 | -60.7 | -58.9 | dBm | model |
+| Saturation margin of the sinks, corners and crossings, both steps | at least 50 | 60.4 | 82.5 | 108.9 | mV | extracted |
+| Saturation margin of the pair, corners and crossings, both steps | at least 50 | 52.0 | 121.7 | 212.6 | mV | extracted |
+| Saturation margin of the quad at the LO crossing, corners and crossings, both steps | at least 50 | 57.0 | 219.5 | 219.5 | mV | extracted |
 
 Low-gain step (GAIN low). Its limits are the project's own: each input-referred limit is the specification's main-step limit moved by the nominal 6 dB step.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, input pins to IF load | | -6.09 | -4.94 | -3.39 | dB | extracted |
-| Gain step, main step less low-gain step | 5 to 7 | 5.47 | 5.73 | 6.14 | dB | extracted |
-| Gain step at eight crossings of supply, temperature and passives | | 5.17 | | 6.14 | dB | extracted (`runs/crossings.txt`) |
-| IIP3, two tones at 2.40 and 2.42 GHz, -18 dBm each | at least 0 | | 6.20 | | dBm | extracted, tt only |
-| IIP3 | at least 0 | 5.50 | 7.14 | 8.88 | dBm | model |
-| Input P1dB | at least -11 | -3.48 | -1.90 | -0.29 | dBm | model |
-| SSB noise figure, estimate from block .noise | at most 28 | 19.6 | 21.5 | 23.3 | dB | model |
-| Model gain against the whole-chain transient | at most 0.5 | 0.11 | 0.17 | 0.22 | dB | model and extracted |
+| Voltage conversion gain, input pins to IF load | | -6.29 | -4.95 | -3.37 | dB | extracted |
+| Gain step, main step less low-gain step | 5 to 7 | 5.49 | 5.74 | 6.08 | dB | extracted |
+| Gain step at eight crossings of supply, temperature and passives | | 5.17 | | 6.16 | dB | extracted (`runs/crossings.txt`) |
+| IIP3, two tones at 2.40 and 2.42 GHz, -18 dBm each | at least 0 | | 6.22 | | dBm | extracted, tt only |
+| IIP3 | at least 0 | 5.44 | 7.15 | 8.75 | dBm | model |
+| Input P1dB | at least -11 | -3.61 | -1.90 | -0.31 | dBm | model |
+| SSB noise figure, estimate from block .noise | at most 28 | 19.6 | 21.6 | 23.2 | dB | model |
+| Model gain against the whole-chain transient | at most 0.5 | 0.14 | 0.17 | 0.21 | dB | model and extracted |
 | Settling after a GAIN edge either way, to within 0.5 dB | at most 50 | 20 | 20 | 20 | ns | extracted |
 | Sink current against the main step | at most 1 | | | 2e-5 | % | extracted |
-| Power-down supply current | at most 2 | | | 0.54 | uA | extracted, ff_hot only |
+| Power-down supply current | at most 2 | | | 0.50 | uA | extracted, ff_hot only |
 | Gain back within 1 dB after a 100 ns burst of 0 dBm, both steps | | 20 | 20 | 20 | ns | extracted (`runs/overload.txt`) |
 
-The saturation margins at the five hot low-supply crossings, from `signoff/tomix_crossings.toml`:
+The saturation margins at the five hot low-supply crossings, from `signoff/tomix_crossings.toml`, and at the four skewed ones, from `signoff/tomix_skew.toml`:
 
 | Margin (mV) | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| Sinks | 63.7 | 56.7 | 57.3 | 71.0 | 65.2 |
-| Pair | 88.4 | 89.7 | 59.1 | 78.3 | 84.6 |
-| Quad at the LO crossing | 89.3 | 118.9 | 105.5 | 76.9 | 117.3 |
+| Sinks | 67.9 | 60.4 | 60.9 | 76.7 | 71.7 |
+| Pair | 84.8 | 81.5 | 52.0 | 90.4 | 106.6 |
+| Quad at the LO crossing | 87.2 | 122.0 | 107.6 | 57.0 | 86.6 |
+
+| Margin (mV) | sf, bcs passives | sf, wcs passives | fs, bcs passives | fs, wcs passives |
+|---|---|---|---|---|
+| Sinks | 69.9 | 67.4 | 68.9 | 64.0 |
+| Pair | 63.9 | 90.4 | 79.7 | 93.3 |
+| Quad at the LO crossing | 77.3 | 97.2 | 80.2 | 113.1 |
+
+The least conversion gain over the nine crossings on the extracted core is -1.40 dB, at ff with wcs passives (`runs/crossings.txt`).
 
 The IIP3 and P1dB of the model are held against the transistors in `runs/model_iip3.txt` and `runs/model_p1db.txt` (`make model-records`), with a stated tolerance of 1 dB:
 
 | Step | Corner | IIP3, model | IIP3, two-tone | P1dB, model | P1dB, power sweep |
 |---|---|---|---|---|---|
-| main | tt | 1.86 | 1.41 | -7.70 | -7.43 |
-| main | ss_cold | 0.76 | -0.03 | -8.84 | -8.70 |
-| main | ff_hot | 3.10 | 2.79 | -6.44 | -6.19 |
-| low-gain | tt | 7.14 | 6.20 | -1.90 | -2.02 |
-| low-gain | ss_cold | 5.50 | 4.55 | -3.48 | -3.61 |
-| low-gain | ff_hot | 8.88 | 8.05 | -0.29 | -0.37 |
+| main | tt | 1.86 | 1.41 | -7.69 | -7.43 |
+| main | ss_cold | 0.82 | 0.04 | -8.80 | -8.65 |
+| main | ff_hot | 2.68 | 2.39 | -6.83 | -6.63 |
+| low-gain | tt | 7.15 | 6.22 | -1.90 | -2.01 |
+| low-gain | ss_cold | 5.44 | 4.61 | -3.61 | -3.58 |
+| low-gain | ff_hot | 8.75 | 7.82 | -0.31 | -0.73 |
 
-The low-gain step's records are `runs/model_iip3_low.txt` and `runs/model_p1db_low.txt`, with two tones of -18 dBm each. The model's IIP3 is 0.3 to 0.8 dB optimistic in the main step and 0.8 to 0.95 dB in the low-gain step, close to the tolerance, and its gain 0.1 to 0.3 dB, for the reasons given in the model's equations under Limits (`doc/model.md`).
+The low-gain step's records are `runs/model_iip3_low.txt` and `runs/model_p1db_low.txt`, with two tones of -18 dBm each. The model's IIP3 is 0.3 to 0.8 dB optimistic in the main step and 0.8 to 0.94 dB in the low-gain step, close to the tolerance, and its gain 0.1 to 0.3 dB, for the reasons given in the model's equations under Limits (`doc/model.md`).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the model folds the transconductor's `.noise` at both sidebands of the first, third and fifth LO harmonics with square-wave weights, and counts the quad's noise at its crossing for the share of the LO period that it spends there.
 
 ## Curves
 
-Conversion gain against input power in both steps, extracted core at tt, from the stepped power sweeps of the model records (`runs/gain_steps.txt`, `make sweeps`). The dashed lines mark each step's P1dB, -7.43 and -2.02 dBm.
+Conversion gain against input power in both steps, extracted core at tt, from the stepped power sweeps of the model records (`runs/gain_steps.txt`, `make sweeps`). The dashed lines mark each step's P1dB, -7.43 and -2.01 dBm.
 
 ![gain against input power in both steps](gain_steps.png)
 
@@ -152,5 +160,5 @@ Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at t
 - A 30 mV step of CT moves the sink current by 1.7 to 2.5 %, against the design review's 1 % (`runs/ct_step.txt`).
 - The noise figure is an estimate from block `.noise`, not a simulation of noise in a switching circuit.
 - The mirror-width slip, one of the planted faults that test the model, leaves the transconductor compressing above the P1dB limit, so its entry aimed at p1db is not caught. It is listed in `signoff/pending`, and a second entry of the same slip, aimed at the model's sink-current row, is caught.
-- The gain-step switch's on-resistance is 17.5 % of the shunt path at ss_cold, against the tenth that the plan set to keep it out of the main step. A switch wide enough for a tenth leaves the gain step under 5 dB (`runs/step_sizing.txt`), so the 120 um switch stays, and the share is listed in `signoff/pending`. Its cost in the main step is 0.07 dB of G at ss_cold.
+- The gain-step switch's on-resistance is 17.7 % of the shunt path at ss_cold, against the tenth that the plan set to keep it out of the main step. A switch wide enough for a tenth leaves the gain step under 5 dB (`runs/step_sizing.txt`), so the 120 um switch stays, and the share is listed in `signoff/pending`. Its cost in the main step is 0.07 dB of G at ss_cold.
 - The gain step reads about 3.4 dB high on the schematic, so it is judged on the extraction only.

@@ -297,7 +297,7 @@ The drawn cell steps 5.83, 5.55 and 6.25 dB in G at tt, ss_cold and ff_hot
 The plan gave the switch an on-resistance of a tenth of the shunt path at ss_cold, so that R_on
 and its spread stay out of the main step, and also a width of about 120 um. The two do not agree.
 The switch's gate is at VDD and its source at the sinks' V_DS, so at ss_cold it has about 0.3 V of
-overdrive, and 120 um gives 10.8 ohm, 17.5 % of the 62 ohm shunt. In the low-gain step the off
+overdrive, and 120 um gives 10.9 ohm, 17.7 % of the 62 ohm shunt. In the low-gain step the off
 switch hangs its capacitance on SA and SB, only R_s away from SP and SN, where it bypasses
 Rdeg_low at 2.4 GHz like the rest of the source capacitance. Three widths on the extracted core
 (`runs/step_sizing.txt`, `make step-sizing`), with the extra fingers' wiring left out and the
@@ -305,9 +305,9 @@ shunt not retrimmed, which both favour the wider switch:
 
 | Switch | R_on share at ss_cold | Step in G, tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 120 um, drawn | 17.5 % | 5.84 | 5.56 | 6.26 |
-| 200 um | 11.3 % | 5.38 | 5.13 | 5.80 |
-| 300 um | 7.8 % | 4.83 | 4.59 | 5.25 |
+| 120 um, drawn | 17.7 % | 5.85 | 5.57 | 6.21 |
+| 200 um | 11.4 % | 5.40 | 5.15 | 5.77 |
+| 300 um | 7.9 % | 4.84 | 4.60 | 5.21 |
 
 A tenth needs about 230 um, which leaves the step near 5.0 dB at ss_cold before its wiring and
 under it at the hot low-supply crossings, so the 5 dB row would fail. We kept the 120 um switch.
@@ -388,3 +388,13 @@ keeps 52.0 mV against 59.1 mV before, and the quad at ff with bcs passives 57.0 
 because a quad replica no longer lifts VQG with the slow PMOS at ss. The loop has 74 to 105
 degrees of phase margin where it regulates (`runs/vqg_loop.txt`), and the reference branch costs
 about 60 uW.
+
+At 1.32 V the drop costs the follower its own headroom. FA sits one xm5 V_SG below the supply,
+so at ff_hot xm6 keeps only 46 mV across it, leaves saturation and needs a larger V_SG. VQG then
+rests at 1178 mV against 1060 mV before, the quad keeps 122 mV instead of 226 mV, and the
+conversion gain at ff_hot reads -0.21 dB against 0.04 dB (release run in `runs/release.txt`). We
+tried the drop in the reference instead, across an rppd in xm13's drain with xm6's source back on
+VQG (scratch copy, not kept). xm6 stayed saturated at ff_hot and the quad kept 211 mV there, but
+with 8 samples the quad fell to 46.3 mV at fs and 47.7 mV at sf. Between samples VQG moved more
+than CT itself (1.4 to 1 with a larger xm14), against 0.6 to 1 with the drop in the follower. The drop stays in the follower, whose loop still has 18 dB of
+gain and 94 degrees of phase margin at ff_hot.

@@ -112,9 +112,9 @@ The bias has a zero-current solution. Every block run of either step prints the 
 
 ## Limits
 
-- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.31 to 0.79 dB above the two-tone (`runs/model_iip3.txt`).
-- In the low-gain step the transconductor's a3 comes from two tones, but the quad's and the IF path's come from single-tone fits, and the model's IIP3 reads high there too. On the extracted core it is 0.83 to 0.95 dB above the two-tone at -18 dBm per tone at the three corners (`runs/model_iip3_low.txt`), close to the stated 1 dB, and its P1dB 0.08 to 0.13 dB above the stepped sweep (`runs/model_p1db_low.txt`).
-- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.21 to 0.29 dB above the whole mixer's at the three corners, and 0.11 to 0.22 dB above it in the low-gain step (`runs/model_iip3.txt`).
+- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.29 to 0.78 dB above the two-tone (`runs/model_iip3.txt`).
+- In the low-gain step the transconductor's a3 comes from two tones, but the quad's and the IF path's come from single-tone fits, and the model's IIP3 reads high there too. On the extracted core it is 0.83 to 0.94 dB above the two-tone at -18 dBm per tone at the three corners (`runs/model_iip3_low.txt`), close to the stated 1 dB, and its P1dB within 0.42 dB of the stepped sweep (`runs/model_p1db_low.txt`).
+- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.26 to 0.27 dB above the whole mixer's at the three corners, and 0.14 to 0.21 dB above it in the low-gain step (release run in `runs/release.txt`).
 - A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the fault in the quad-gate rail's reference shows.
 - The noise figure's harmonic weights are those of a square LO, and the quad's switching noise is a share of its crossing-state noise.
 - LO feedthrough counts the sinks' imbalance and the balanced residue, and leaves out the quad's own offsets.
