@@ -43,9 +43,10 @@ split the headroom at the skewed corners).
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, electrical table and
 curves. The tables below are kept in step with it. The extracted column has tomix_gm, tomix_quad
-and tomix_load from their drawn layouts (Magic extraction, capacitance only) and the other
-blocks from their schematics with the top level's estimated wire loads. The model is fitted at
-each corner from block runs of that same netlist (`doc/model.md`). The extracted and model
+and tomix_load from their drawn layouts (Magic extraction, capacitance only, one transistor per
+gate stripe rather than merged fingers, `runs/merged.txt`) and the other blocks from their
+schematics with the top level's estimated wire loads. The model is fitted at each corner from
+block runs of that same netlist (`doc/model.md`). The extracted and model
 figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
 commit eea69d9 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
 (`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because a release
@@ -174,37 +175,42 @@ With one tone the IM3 bins hold -118 dBc, against -51.7 dBc of real IM3 at -24 d
 From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0 dB, a 3:1
 slope, and the IIP3 moves from 1.83 to 1.85 dBm.
 
-`.ci/run` on a clean clone with an empty HOME took 24 min 57 s on 8 cores on 2026-12-25 (commit
-ba89b4b), and 150 CPU-minutes, so about 75 minutes on 2 cores. Its verdicts were SIGNOFF OPEN for
-tomix, whose only open item is the listed mirror-width fault, and SIGNOFF PASS for the crossings
-and each cell. The clone has no lock beside it, so its lock check was N/A there, and `signoff
-lock` passes in the checkout. The configurations run side by side. The wall time of each, and of
-each bench in the main one with up to eight runs sharing the cores, was:
+`.ci/run` on a clean clone with an empty HOME and only the system's own directories on PATH took
+27 min 47 s on 8 cores on 2026-12-25 (commit 218dd3b), and 133 CPU-minutes, so about 67 minutes
+on 2 cores. Its verdicts were SIGNOFF OPEN for tomix, whose open items are the two listed fault
+misses, and SIGNOFF PASS for the crossings, the skewed crossings and each cell. The clone has no
+lock beside it, so its lock check was N/A there, and `signoff lock` passes in the checkout. The
+configurations run side by side. The wall time of each, and of each bench in the main one with
+up to eight runs sharing the cores, was:
 
 | Configuration or bench | Runs | Wall time |
 |---|---|---|
-| `signoff/tomix.toml`, rows | | 834 s |
-| `signoff/tomix.toml`, faults (start-up, QX follower, mirror width twice) | | 624 s |
-| conversion | 3 corners and 8 samples | 103 to 152 s each |
-| two_tone | tt, in each step | 420 and 387 s |
-| wake_up | 3 corners | 310 to 374 s each |
-| model, both steps | 3 corners | 321 to 349 s each |
-| step_settle | 3 corners | 208 to 210 s each |
-| gain_step | 3 corners | 169 to 183 s each |
-| power_down | ff_hot, in each step | 179 and 183 s |
-| vqg_step | 3 corners | 77 to 87 s each |
+| `signoff/tomix.toml`, rows | | 728 s |
+| `signoff/tomix.toml`, faults (start-up, QX follower twice, mirror width twice) | | 895 s |
+| conversion | 3 corners and 8 samples | 81 to 133 s each |
+| two_tone | tt, in each step | 358 and 357 s |
+| wake_up | 3 corners | 280 to 287 s each |
+| model, both steps | 3 corners | 286 to 289 s each |
+| step_settle | 3 corners | 189 to 201 s each |
+| gain_step | 3 corners | 158 to 162 s each |
+| power_down | ff_hot, in each step | 159 and 158 s |
+| vqg_step | 3 corners | 65 to 71 s each |
 | start_up, headroom | 3 corners each | under 3 s each |
-| `signoff/tomix_crossings.toml`, whole | | 13 s |
-| `signoff/tomix_gm.toml`, whole | | 21 s |
-| `signoff/tomix_quad.toml`, whole, with its layout fault | | 184 s |
-| `signoff/tomix_load.toml`, whole | | 19 s |
+| `signoff/tomix_crossings.toml`, whole | | 11 s |
+| `signoff/tomix_skew.toml`, whole | | 15 s |
+| `signoff/tomix_gm.toml`, whole | | 31 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 162 s |
+| `signoff/tomix_load.toml`, whole | | 18 s |
 
 The low-gain step added the gain_step, step_settle and low-step runs and 70 to 100 s to each model
 run. The transient benches run on KLU, which keeps the low-gain step's runs as fast as the main
 step's (design notes, Transients in the low-gain step ran three times slower), and the row of the
 low-step two-tone comes first among the project's own rows, so its run starts early. Each fault
 runs its row at every corner on a quarter of the cores, so the three model reruns set the faults'
-time.
+time (861 to 893 s each), and the QX follower's second entry runs only the headroom bench (7 s).
+We kept Magic's extraction rather than a netlist with merged fingers, which would run three to
+four times faster, because the two disagree by up to 0.5 dB (`runs/merged.txt`, design review
+K3).
 
 Build, rule measurement and the pytest suite take about half a minute together.
 
@@ -254,20 +260,14 @@ Magic, netgen and `signoff` come with the machine and must be on PATH (on this m
 in `/usr/local/bin`). It then runs `make setup` and `make check`, the test command: it rebuilds
 the gm/ID tables and checks them against the committed ones, draws the three cells, measures
 their rules, runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the
-main one, the hot low-supply crossings and one for each drawn cell) and prints
+main one, the hot low-supply crossings, the skewed crossings and one for each drawn cell) and prints
 `signoff/pending`.
 
-We tried both commands on fresh clones of commit 9064cdb with these set-up files. The first
-command took 7 min 24 s with an empty HOME and the same with only the system's own directories
-on PATH, while other simulations kept the load average near 15 on 8 cores. `make setup` alone
-took 13 s. With an earlier form of the package check, which stopped whenever `.venv` was
-missing, the first command took 1 min 49 s and 1 min 46 s on a lighter load.
-
-`bash .ci/run` with an empty HOME and the system-only PATH together, also with that earlier
-check, exited 0 after 41 min 56 s under the heavy load. Its verdicts were SIGNOFF OPEN for
-tomix, whose only open item is the listed mirror-width fault, and SIGNOFF PASS for the crossings
-and each cell. The main configuration's rows took 1830 s and its faults 639 s, against 834 and
-624 s in the CI run above. Each fault's copy of the project includes `.venv` (about 300 MB).
+We tried both commands on fresh clones of commit 218dd3b, each clone used once. The first
+command took 1 min 44 s with an empty HOME and 1 min 44 s with only the system's own directories
+on PATH, where `make setup` builds `.venv` from Debian's `python3`. The second took 27 min 47 s
+with an empty HOME and the system-only PATH together (the CI run above). Each fault's copy of the
+project includes `.venv` (about 300 MB).
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
 them: `make review` (with the quad-gate rail's loop gain), `make crossings` (with the gain step
@@ -300,7 +300,8 @@ a 0 dBm burst in both steps), `make step-sizing` (the gain step against the swit
 | `model/` | the model's block decks |
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
 | `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
-| `signoff/` | sign-off configurations, the locked limits, the drawn core and headroom rows that the main and crossings configurations share (`signoff/shared/`), and the pending list |
+| `tools/merge.py` | merges an extraction's parallel fingers, for the study in `runs/merged.txt` (not signed off on) |
+| `signoff/` | sign-off configurations, the locked limits, the drawn core and headroom rows that the main, crossings and skewed configurations share (`signoff/shared/`), and the pending list |
 | `review/`, `runs/` | review decks and their recorded runs |
 | `doc/` | datasheet, model equations, review table, design notes, the layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
 | `tests/` | pytest suite, planted faults |

@@ -52,7 +52,7 @@ The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 
 Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
 
-- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their extraction, from the release runs `signoff run signoff/tomix.toml --release`, `signoff run signoff/tomix_crossings.toml --release` and `signoff run signoff/tomix_skew.toml --release` of 2026-12-25 on commit eea69d9 (`runs/release.txt`), which met every row;
+- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their Magic extraction (one transistor per gate stripe, not merged, `runs/merged.txt`), from the release runs `signoff run signoff/tomix.toml --release`, `signoff run signoff/tomix_crossings.toml --release` and `signoff run signoff/tomix_skew.toml --release` of 2026-12-25 on commit eea69d9 (`runs/release.txt`), which met every row;
 - model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
 - schematic: every block from its schematic (`runs/schematic.txt`).
 
