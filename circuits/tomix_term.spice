@@ -30,7 +30,7 @@ xm5 VQG FA VS VDD sg13_lv_pmos w=40u l=0.13u ng=8           ; pass device, wide 
 xm10 VS PD VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8          ; opens the rail and its references in power-down
 xr7 VQG VE VSS rppd w=1u l=11u b=0                          ; 0.15 V, so QT stays clear of VDD
 xm6 FA QR VE VE sg13_lv_pmos w=24u l=0.26u ng=8             ; own well, V_SG taken back by xm13
-xm9 FA CT FS VSS sg13_lv_nmos w=5u l=0.13u ng=1             ; one finger of xm3, 46 uA
+xm9 FA CT FS VSS sg13_lv_nmos w=5u l=0.13u ng=1             ; one finger of xm3, 50 uA
 xr5 FS VSS VSS rppd w=2u l=34.2u b=0                        ; 14 x xr3
 xc2 FA VDD cap_cmim w=25.8u l=25.8u                         ; dominant pole, keeps the loop far below the LO
 xm7 VQG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -40,8 +40,8 @@ xm7 VQG PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 * QY and the skewed corners move both alike. A PMOS V_SG above QX let sf and fs split the
 * headroom between the pair and the quad. xm13 copies xm6, and xr7's drop is taken back at xr8,
 * both being CT-set currents in rppd.
-xm11 QT IB_CT VS VDD sg13_lv_pmos w=12u l=0.35u ng=3        ; 0.75 x xm1, 51 uA
-xm12 QT QT QY VSS sg13_lv_nmos w=3u l=0.13u ng=1            ; quad replica near its crossing density, 28 uA
+xm11 QT IB_CT VS VDD sg13_lv_pmos w=12u l=0.35u ng=3        ; 0.75 x xm1, 45 uA
+xm12 QT QT QY VSS sg13_lv_nmos w=3u l=0.13u ng=1            ; quad replica near its crossing density, 22 uA
 xm13 QR QR QT QT sg13_lv_pmos w=12u l=0.26u ng=4            ; half of xm6, bulk on its source as xm6's
 xm14 QR CT FR VSS sg13_lv_nmos w=2.5u l=0.13u ng=1          ; half of xm9, 23 uA
 xr6 FR VSS VSS rppd w=1u l=34.2u b=0                        ; 2 x xr5

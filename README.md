@@ -34,7 +34,7 @@ drop, which puts the sinks' drains 0.18 to 0.27 V above ground. QX lies a long-c
 CT, so the pair keeps its own V_GS less that one across it, which grows with its overdrive. VQG is
 a quad replica's V_GS above that reference, so the pair's drain, one quad V_GS below VQG, stays
 put when the NMOS and PMOS corners move apart. A flipped voltage follower drives VQG, and its
-pass device carries only the follower's 46 uA, so VQG can come within 20 mV of a 1.08 V supply
+pass device carries only the follower's 50 uA, so VQG can come within 20 mV of a 1.08 V supply
 where the stack needs it. At 1.32 V the extra supply goes mostly to the quad, except at ff_hot,
 where the follower runs short of headroom and VQG rises by about 120 mV (design notes, The rail
 split the headroom at the skewed corners).
