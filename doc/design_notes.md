@@ -398,3 +398,12 @@ VQG (scratch copy, not kept). xm6 stayed saturated at ff_hot and the quad kept 2
 with 8 samples the quad fell to 46.3 mV at fs and 47.7 mV at sf. Between samples VQG moved more
 than CT itself (1.4 to 1 with a larger xm14), against 0.6 to 1 with the drop in the follower. The drop stays in the follower, whose loop still has 18 dB of
 gain and 94 degrees of phase margin at ff_hot.
+
+## The first package check stopped every fault build
+
+The first form of `make environment` required `.venv` in the checkout. signoff builds each
+fault in a copy of the project, and a copy made before `.venv` existed stopped with "no Python
+environment", so the two mirror-width faults of a scratch faults run errored instead of running.
+The check now asks only that the `python3` in use holds the pinned versions of
+`requirements.txt`, whichever environment it comes from. The scratch run was discarded, and the
+release and CI runs were made with the present check.
