@@ -14,8 +14,9 @@ xm1 VDD GP IFP VSS sg13_lv_nmos w=100u l=0.13u ng=20
 xm2 VDD GN IFN VSS sg13_lv_nmos w=100u l=0.13u ng=20
 
 * SINKS AND FOOTERS
-xm3 IFP IB_SF FP VSS sg13_lv_nmos w=60u l=0.35u ng=12
-xm4 IFN IB_SF FN VSS sg13_lv_nmos w=60u l=0.35u ng=12
+* 6 um fingers, as in the mirror input, so the three interdigitate in one row
+xm3 IFP IB_SF FP VSS sg13_lv_nmos w=60u l=0.35u ng=10
+xm4 IFN IB_SF FN VSS sg13_lv_nmos w=60u l=0.35u ng=10
 xm5 FP ENL VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xm6 FN ENL VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 

@@ -8,13 +8,13 @@ model and corners plan was reviewed again by one reviewer with the landed benche
 L1 to L5. The plan of the gain step, the hot low-supply headroom and the model's operating point
 was reviewed once more with the landed circuit, which added G1 to G5. G1 and G2 are closed with
 the gain step. G3 concerns a drawn top level, which does not exist yet. The plan to draw the
-other four blocks was reviewed with the landed rail, which added K1 to K7. K1, K3, K6 and K7 are
-closed before any of those blocks is drawn, and K2, K4 and K5 apply once they are. The table keeps each
+other four blocks was reviewed with the landed rail, which added K1 to K7. K1, K6 and K7 were
+closed before any of those blocks was drawn, and K2 to K5 with the drawing. The table keeps each
 finding with the test or run that now covers it. Runs named ``runs/NAME.txt`` are made by ``make
 review``, ``make crossings``, ``make mismatch``, ``make schematic``, ``make model-records`` and
 ``make step-sizing``, and hold the commands that produced them. Review runs simulate every block from its
 schematic with estimated wire loads. The sign-off run is ``signoff run signoff/tomix.toml -v``,
-in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
+in which all seven blocks are their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -268,42 +268,47 @@ in which tomix_gm, tomix_quad and tomix_load are their extracted layouts.
        The first patch draws 0.1 um fingers, and the second changes a connection that no size
        read by a script can carry.
      - serious
-     - Both faults become size slips that the cells' scripts draw legally, rebuilt with
-       ``make gds``. The blocks are not drawn yet, so nothing is changed. With the rail on a
-       quad replica, the slipped follower no longer takes the pair into triode, so its entry
-       aimed at ``model_gain`` is a listed miss in ``signoff/pending`` and a second entry aimed
-       at ``pair_margin`` catches the slip.
-     - No run covers the drawn case yet. It applies once tomix_term and tomix_bias are drawn.
+     - Both faults are size slips that the cells' scripts draw, rebuilt with ``make merged
+       DRAWN=CELL`` and applied without fuzz. xm8 of tomix_term is drawn at 10 um for 100 um
+       (ten 1 um fingers), and xsup of tomix_bias at l = 100 um for 10 um. On the extraction the
+       first leaves the pair 47.3 mV at ss_cold and the second keeps the reference from starting
+       at ss_cold. The entry aimed at ``model_gain`` stays a listed miss in ``signoff/pending``,
+       since the slipped follower does not take the pair into triode.
+     - The faults check of ``signoff/tomix.toml`` with all seven blocks extracted.
    * - K3
      - Magic writes one transistor per gate stripe, and whole-chain runs cost about 0.25 s per
        transistor of the drawn cells, so four more drawn blocks would take CI near 40 minutes.
        A netlist with the fingers merged runs three to four times faster but is not the same
        model.
      - serious
-     - The merged netlist is not signed off on. Against Magic's it reads 0.29 to 0.53 dB more
-       conversion gain and 2.6 to 5.2 % more quad current gain, far outside 0.05 dB and 1 %. The
-       kit's lv card is written for one instance per drawn multi-finger device, so Magic's
-       netlist overcounts the outer fringe, while the fully merged one joins devices that the
-       layout draws as separate PCells (``runs/merged.txt``). Magic's netlist stays, and CI is
-       kept short with KLU on the transient benches that run no .noise and with the slipped
-       follower's second entry aimed at the headroom bench.
+     - The fully merged netlist is not signed off on. Against Magic's it reads 0.29 to 0.53 dB
+       more conversion gain and 2.6 to 5.2 % more quad current gain, and it joins devices that
+       the layout draws as separate PCells. The kit's lv card is written for one instance per
+       drawn multi-finger device, so Magic's netlist overcounts the outer fringe
+       (``runs/merged.txt``). The benches simulate Magic's netlist with the fingers of each drawn
+       PCell joined, as each layout script lists them (``make merged``). On seven drawn blocks it
+       reads 0.34 to 0.63 dB more conversion gain than Magic's and halves the run time.
      - ``runs/merged.txt``, the timed CI run in the README.
    * - K4
      - The kit's rppd adds about 70 ohm at each joint of series strips, while netgen merges them,
        so a resistor drawn as strips moves the mirrored currents about 3 % with LVS clean.
      - moderate
-     - A resistor drawn as series strips is written as those strips in the schematic, or is
-       drawn as one strip. The blocks with long resistors are not drawn yet.
-     - No run covers it yet. It applies once tomix_term, tomix_lobuf, tomix_ifbuf and
-       tomix_bias are drawn.
+     - R1 and R_B of tomix_bias are serpentines written as their strips in series, 6 x 9.77 um
+       and 2 x 10.86 um, for the resistance of the former single strips at tt. Every other
+       rppd of the four blocks is one straight strip or full-length parallel strips. IB_GM and
+       IB_CT stay within 0.2 % on the schematic, and the headroom bench reads 925.5 uA of sink
+       current at tt on the schematic and on the extraction alike.
+     - The headroom bench's sink current on the schematic and on the extraction at tt
+       (``runs/schematic.txt``, ``runs/release.txt``).
    * - K5
      - A bench of the LO buffer loaded by the quad's schematic leaves out the quad's wiring and
        the top level's estimate, about 15 and 20 fF on each of LQP and LQN, so its swing would
        read about 0.4 dB high.
      - moderate
-     - The LO buffer's own row is to be loaded by the quad's extraction and the top level's
-       wire estimate.
-     - No run covers it yet. It applies once tomix_lobuf has its own row.
+     - The LO buffer's row ``lo_swing`` in ``signoff/tomix_lobuf.toml`` loads LQP and LQN with
+       the quad's extraction and 20 fF each of the top level's estimate. The extracted buffer
+       gives 399 mV or more against the 270 mV that the chain needs.
+     - Row ``lo_swing`` of ``signoff/tomix_lobuf.toml`` at the three corners.
    * - K6
      - With the system Python first on PATH, ``pip install`` stops on PEP 668, so both README
        commands failed on a fresh machine.

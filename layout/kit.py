@@ -34,7 +34,14 @@ CONT_POLY = 0.07  # GatPoly enclosure of Cont, Cnt.d
 CONT_END = 0.05  # Metal1 endcap over Cont, M1.c1
 VIA, VIA_SPACE, VIA_ARRAY_SPACE = 0.19, 0.22, 0.29  # V1.a, V1.b, V1.b1 and Vn.a, Vn.b, Vn.b1
 VIA_END = 0.05  # metal endcap over Via1 to Via4, V1.c1 and Vn.c1
+VIA_SIDE = 0.01  # Metal1 side enclosure of Via1, V1.c
 TOP_VIA = 0.42  # TV1.a, TV1.b
+TOP_VIA_END = 0.42  # TopMetal1 over TopVia1, TV1.d
+ACTIV_SPACE = 0.21  # Act.b
+POLY_END = 0.18  # Gat.c
+MIN_FINGER = 0.3  # the PCells draw narrower fingers without contacts
+FINGER_STEP = 0.01
+MIN_STRIP = 0.5  # the rppd PCell's least width
 METAL_SPACE = 0.3  # above the wide-metal spaces M1.e and Mn.e
 
 # Cut size and space, and the wider space for arrays with more rows and columns than the count
@@ -94,6 +101,37 @@ def read_schematic(cell):
     if not devices:
         raise ValueError(f"subcircuit {cell} holds no devices")
     return ports, devices
+
+
+def check_devices(cell, devices, expected):
+    """Refuse a schematic whose devices, models or nodes differ from the expected {name: (model, nodes)}."""
+    if set(devices) != set(expected):
+        raise SystemExit(f"{cell}: the layout draws {sorted(expected)}, the schematic holds {sorted(devices)}")
+    for name, (model, nodes) in expected.items():
+        device = devices[name]
+        if device["model"] != model or [node.upper() for node in device["nodes"]] != nodes:
+            raise SystemExit(f"{cell}: {name} is {device['model']} {device['nodes']}, "
+                             f"the layout draws {model} {nodes}")
+
+
+def check_ports(cell, ports, drawn):
+    """Refuse a schematic whose ports differ from the drawn ones."""
+    if set(ports) != set(drawn):
+        raise SystemExit(f"{cell}: the schematic's ports {ports} are not the drawn {sorted(drawn)}")
+
+
+def check_matched(cell, devices, pairs):
+    """Refuse pairs drawn as mirror images unless their w, l and ng are equal."""
+    for first, second in pairs:
+        if any(devices[first].get(key) != devices[second].get(key) for key in ("w", "l", "ng")):
+            raise SystemExit(f"{cell}: {first} and {second} are drawn as mirror images and need equal sizes")
+
+
+def check_finger(cell, name, width):
+    """Refuse a finger width in um that the MOS PCells would draw broken."""
+    if width < MIN_FINGER - 1e-9 or abs(width / FINGER_STEP - round(width / FINGER_STEP)) > 1e-6:
+        raise SystemExit(f"{cell}: {name} gives fingers of {width:.4f} um, which the PCell draws broken "
+                         f"(needs a multiple of {FINGER_STEP} um, at least {MIN_FINGER} um)")
 
 
 def um(meters):
@@ -168,6 +206,51 @@ def rect(cell, layer, x0, y0, x1, y1):
                              layer=LAYER[layer][0], datatype=LAYER[layer][1]))
 
 
+def largest(cell, layer):
+    """The largest box of one layer in a cell."""
+    return max(boxes(cell, layer), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+
+
+def quarter_turn(box, x, y):
+    """A box of a cell placed at (x, y) with a quarter turn clockwise, as (x0, y0, x1, y1)."""
+    (x0, y0), (x1, y1) = box
+    return (x + y0, y - x1, x + y1, y - x0)
+
+
+class Placed:
+    """A MOS PCell at (x, y), with its Activ size, strips and gate stripes relative to its origin."""
+
+    def __init__(self, cell, x=0.0, y=0.0):
+        self.cell, self.x, self.y = cell, x, y
+        (self.activ_left, bottom), (self.activ_right, upper) = largest(cell, "Activ")
+        self.width, self.height = self.activ_right - self.activ_left, upper - bottom
+        self.strips = sorted({(box[0][0], box[1][0]) for box in boxes(cell, "Metal1")})
+        self.gates = sorted({(box[0][0], box[1][0]) for box in boxes(cell, "GatPoly")})
+        self.poly_bottom = min(box[0][1] for box in boxes(cell, "GatPoly"))
+        self.poly_top = max(box[1][1] for box in boxes(cell, "GatPoly"))
+
+    def strip(self, index):
+        """Centre of one source or drain strip."""
+        low, high = self.strips[index]
+        return snap(self.x + (low + high) / 2)
+
+    @property
+    def centre(self):
+        return snap(self.x + self.width / 2)
+
+    @property
+    def top(self):
+        return self.y + self.height
+
+    @property
+    def left(self):
+        return self.x + self.activ_left
+
+    @property
+    def right(self):
+        return self.x + self.activ_right
+
+
 def label(cell, metal, text, x, y):
     layer, texttype = TEXT[metal]
     cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
@@ -200,6 +283,38 @@ def cuts(cell, layer, x0, y0, x1, y1, margin=0.0, side_margin=None):
         for row in range(rows):
             x, y = snap(left + column * pitch), snap(bottom + row * pitch)
             rect(cell, layer, x, y, x + size, y + size)
+
+
+def via(cell, layer, x, y):
+    """One Via1 to Via4 cut centred on (x, y), y snapped to the grid."""
+    y = snap(y)
+    rect(cell, layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+STACK_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+STACK_CUTS = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4", "TopMetal1": "TopVia1"}
+
+
+def stack(cell, x0, y0, x1, y1, lowest, highest):
+    """Every metal from lowest to highest on one rectangle, with full cut arrays between."""
+    rect(cell, lowest, x0, y0, x1, y1)
+    for metal in STACK_METALS[STACK_METALS.index(lowest) + 1:STACK_METALS.index(highest) + 1]:
+        rect(cell, metal, x0, y0, x1, y1)
+        cuts(cell, STACK_CUTS[metal], x0, y0, x1, y1, TOP_VIA_END if metal == "TopMetal1" else VIA_END)
+
+
+def gate_bar(cell, left, right, edge, middle, height, below):
+    """A poly bar of height beyond edge with one contact at middle; returns the contact's span."""
+    least = CONT / 2 + CONT_POLY
+    left, right = snap(min(left, middle - least)), snap(max(right, middle + least))
+    if below:
+        rect(cell, "GatPoly", left, edge - height, right, edge)
+        low, high = edge - CONT_POLY - CONT, edge - CONT_POLY
+    else:
+        rect(cell, "GatPoly", left, edge, right, edge + height)
+        low, high = edge + CONT_POLY, edge + CONT_POLY + CONT
+    rect(cell, "Cont", middle - CONT / 2, low, middle + CONT / 2, high)
+    return low, high
 
 
 def frame(cell, layer, x0, y0, x1, y1, width, inset=0.0):
@@ -235,9 +350,31 @@ def tap_ring(cell, across, along, left, bottom, right, top, width=TAP, length=TA
 
 # OUTPUT
 
-def write(top):
-    """build/gds/CELL.gds and its picture doc/CELL_layout.png."""
+def drawn(cell, pcells):
+    """Each schematic MOS with the fingers of every PCell that draws it, {name: [fingers, ...]},
+    checked against the schematic, for the merged netlist of tools/merge.py."""
+    _, devices = read_schematic(cell)
+    transistors = {name: device for name, device in devices.items() if device["model"].startswith("sg13_")
+                   and device["model"].endswith(("nmos", "pmos"))}
+    if set(pcells) != set(transistors):
+        raise SystemExit(f"{cell}: the PCells list {sorted(pcells)}, the schematic's MOS are {sorted(transistors)}")
+    listing = {}
+    for name, device in transistors.items():
+        fingers = round(device.get("ng", 1))
+        if sum(pcells[name]) != fingers or min(pcells[name]) < 1:
+            raise SystemExit(f"{cell}: {name} is drawn as PCells of {pcells[name]} fingers, the schematic asks ng={fingers}")
+        listing[name] = {"model": device["model"], "nodes": device["nodes"], "l": device["l"],
+                         "finger_w": device["w"] / fingers, "pcells": pcells[name]}
+    return listing
+
+
+def write(top, pcells=None):
+    """build/gds/CELL.gds, the PCells of each MOS in build/gds/CELL.drawn.json where given, and the
+    picture doc/CELL_layout.png."""
     GDS_DIR.mkdir(parents=True, exist_ok=True)
+    if pcells is not None:
+        listing = drawn(top.name, pcells)
+        (GDS_DIR / f"{top.name}.drawn.json").write_text(json.dumps(listing, indent=1) + "\n")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     gds_path = GDS_DIR / f"{top.name}.gds"

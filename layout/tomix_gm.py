@@ -7,16 +7,12 @@ import kit
 CELL = "tomix_gm"
 
 # KIT RULES (um)
-VIA_SIDE = 0.01             # Metal1 side enclosure of Via1
-ACTIV_SPACE = 0.21
 POLY_SPACE = 0.18
 METAL1_SPACE = 0.18
 WIDE_METAL1_SPACE = 0.22    # Metal1 beside a line over 0.3 um
 CONT_ACTIV = 0.14           # gate contact to Activ
 RES_SPACE = 0.3             # rppd implant and blocks to the switch's Activ
 WIDE_METAL_SPACE = 0.24     # Metal2 beside a line over 0.39 um
-MIN_FINGER = 0.3            # the PCells draw narrower fingers without contacts
-FINGER_STEP = 0.01
 
 # DRAWING CHOICES (um)
 STRIP = 0.21                # Metal1 over a source or drain strip, wide enough for Via1
@@ -57,21 +53,10 @@ EXPECTED = {
 }
 
 
-def via_at(cell, layer, x, y):
-    y = kit.snap(y)
-    kit.rect(cell, layer, x - kit.VIA / 2, y - kit.VIA / 2, x + kit.VIA / 2, y + kit.VIA / 2)
-
-
 # SCHEMATIC
 
 ports, devices = kit.read_schematic(CELL)
-if set(devices) != set(EXPECTED):
-    raise SystemExit(f"{CELL}: the layout draws {sorted(EXPECTED)}, the schematic holds {sorted(devices)}")
-for name, (model, nodes) in EXPECTED.items():
-    device = devices[name]
-    if device["model"] != model or [node.upper() for node in device["nodes"]] != nodes:
-        raise SystemExit(f"{CELL}: {name} is {device['model']} {device['nodes']}, "
-                         f"the layout draws {model} {nodes}")
+kit.check_devices(CELL, devices, EXPECTED)
 
 
 def split(name, unit_fingers):
@@ -82,9 +67,7 @@ def split(name, unit_fingers):
         raise SystemExit(f"{CELL}: {name} has ng={fingers}, which does not split into "
                          f"{unit_fingers}-finger units")
     width = device["w"] * 1e6 / fingers
-    if abs(width / FINGER_STEP - round(width / FINGER_STEP)) > 1e-6 or width < MIN_FINGER - 1e-9:
-        raise SystemExit(f"{CELL}: {name} gives fingers of {width:.4f} um, which the PCell draws broken "
-                         f"(needs a multiple of {FINGER_STEP} um, at least {MIN_FINGER} um)")
+    kit.check_finger(CELL, name, width)
     return width, device["l"] * 1e6, fingers // unit_fingers
 
 
@@ -110,10 +93,7 @@ switch_fingers = int(devices["xm11"].get("ng", 1))
 if switch_fingers % 2:
     raise SystemExit(f"{CELL}: M11 is drawn as two mirrored halves, the schematic asks ng={switch_fingers}")
 size["xm11"] = split("xm11", switch_fingers // 2)
-for first, second in (("xrsp", "xrsn"), ("xrdeg", "xrdeg2")):
-    if any(devices[first][key] != devices[second][key] for key in ("w", "l")):
-        raise SystemExit(f"{CELL}: {first} and {second} are drawn as mirror images and need equal sizes, "
-                         f"the schematic asks {devices[first]} and {devices[second]}")
+kit.check_matched(CELL, devices, (("xrsp", "xrsn"), ("xrdeg", "xrdeg2")))
 
 # DEVICES
 
@@ -132,30 +112,12 @@ variants = kit.pcells({
 })
 
 
-class Unit:
-    """An nmos PCell as placed, with its strips and fingers relative to its origin."""
+class Unit(kit.Placed):
+    """A row member by its role, one of the PCell variants."""
 
     def __init__(self, role, variant, x=0.0, y=0.0):
-        self.role, self.cell, self.x, self.y = role, variants[variant], x, y
-        (left, bottom), (right, top) = max(
-            kit.boxes(self.cell, "Activ"), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
-        self.width, self.height = right - left, top - bottom
-        self.strips = sorted((box[0][0], box[1][0]) for box in kit.boxes(self.cell, "Metal1"))
-        self.gates = sorted((box[0][0], box[1][0]) for box in kit.boxes(self.cell, "GatPoly"))
-        self.poly_bottom = min(box[0][1] for box in kit.boxes(self.cell, "GatPoly"))
-        self.poly_top = max(box[1][1] for box in kit.boxes(self.cell, "GatPoly"))
-
-    def strip(self, index):
-        low, high = self.strips[index]
-        return kit.snap(self.x + (low + high) / 2)
-
-    @property
-    def centre(self):
-        return kit.snap(self.x + self.width / 2)
-
-    @property
-    def top(self):
-        return self.y + self.height
+        super().__init__(variants[variant], x, y)
+        self.role = role
 
     def abuts(self, other):
         """Neighbours with equal source strips share the diffusion between them."""
@@ -168,7 +130,7 @@ top = gdstk.Cell(CELL)
 
 def strip_via(x, y0, y1):
     kit.rect(top, "Metal1", x - STRIP / 2, y0, x + STRIP / 2, y1)
-    kit.cuts(top, "Via1", x - STRIP / 2, y0, x + STRIP / 2, y1, kit.VIA_END, VIA_SIDE)
+    kit.cuts(top, "Via1", x - STRIP / 2, y0, x + STRIP / 2, y1, kit.VIA_END, kit.VIA_SIDE)
     kit.rect(top, "Metal2", x - RISER / 2, y0, x + RISER / 2, y1)
 
 
@@ -178,17 +140,8 @@ def riser(x, y0, y1, layer="Metal2"):
 
 def gate_contact(unit, below):
     """Poly bar across the finger ends and one contact at the unit's centre; returns the contact's span."""
-    left, right = unit.x + unit.gates[0][0], unit.x + unit.gates[-1][1]
-    if below:
-        edge = unit.y + unit.poly_bottom
-        kit.rect(top, "GatPoly", left, edge - BAR, right, edge)
-        low, high = edge - kit.CONT_POLY - kit.CONT, edge - kit.CONT_POLY
-    else:
-        edge = unit.y + unit.poly_top
-        kit.rect(top, "GatPoly", left, edge, right, edge + BAR)
-        low, high = edge + kit.CONT_POLY, edge + kit.CONT_POLY + kit.CONT
-    kit.rect(top, "Cont", unit.centre - kit.CONT / 2, low, unit.centre + kit.CONT / 2, high)
-    return low, high
+    edge = unit.y + (unit.poly_bottom if below else unit.poly_top)
+    return kit.gate_bar(top, unit.x + unit.gates[0][0], unit.x + unit.gates[-1][1], edge, unit.centre, BAR, below)
 
 
 def tie_dummy(unit):
@@ -206,7 +159,7 @@ def place_row(roles, variant_of, abut):
         if row and abut and row[-1].abuts(unit):
             unit.x = kit.snap(row[-1].x + row[-1].width - sum(unit.strips[0]))
         elif row:
-            unit.x = kit.snap(row[-1].x + row[-1].width + ACTIV_SPACE)
+            unit.x = kit.snap(row[-1].x + row[-1].width + kit.ACTIV_SPACE)
         row.append(unit)
     return row
 
@@ -255,8 +208,8 @@ shunt_y = kit.snap(sp_strap[0] - shunt_high[0][1])
 
 switch_left = Unit("xm11", "tomix_gm_switch")
 switch_right = Unit("xm11", "tomix_gm_switch")
-switch_left.x = kit.snap(-ACTIV_SPACE / 2 - switch_left.width)
-switch_right.x = kit.snap(ACTIV_SPACE / 2)
+switch_left.x = kit.snap(-kit.ACTIV_SPACE / 2 - switch_left.width)
+switch_right.x = kit.snap(kit.ACTIV_SPACE / 2)
 switch_y = kit.floor_grid(min(shunt_y + shunt_poly - POLY_SPACE - BAR - switch_left.poly_top,
                               shunt_y + shunt_bottom - RES_SPACE - switch_left.height))
 switch_top = switch_y + switch_left.height
@@ -324,7 +277,7 @@ for unit in pair:
     drain = unit.strip(1)
     strip_via(drain, unit.y, unit.top)
     riser(drain, unit.y, dn_rail[1])
-    via_at(top, "Via2", drain, sum(drain_rail) / 2)
+    kit.via(top, "Via2", drain, sum(drain_rail) / 2)
 
     # Only SN crosses the gap. SP risers carried down beside them to the SN strap, as in the
     # single-step cell, put 17 fF more between SP and SN and cut the low-gain step by 0.4 dB.
@@ -332,14 +285,14 @@ for unit in pair:
         source = unit.strip(index)
         strip_via(source, unit.y, unit.top)
         riser(source, source_strap[0], unit.top)
-        via_at(top, "Via1", source, sum(source_strap) / 2)
+        kit.via(top, "Via1", source, sum(source_strap) / 2)
 
     gate_contact(unit, below=True)
     x = unit.centre
     kit.rect(top, "Metal1", x - PAD / 2, pad_bottom, x + PAD / 2, pad_top)
     kit.rect(top, "Via1", x - kit.VIA / 2, pad_bottom + kit.VIA_END, x + kit.VIA / 2, pad_via_top)
     riser(x, rfn_rail[0], pad_via_top + kit.VIA_END)
-    via_at(top, "Via2", x, sum(gate_rail) / 2)
+    kit.via(top, "Via2", x, sum(gate_rail) / 2)
 
 pair_dummies = [(unit, tie_dummy(unit)) for unit in pair_row if unit.role == "dummy"]
 
@@ -384,7 +337,7 @@ for role, rail in (("xm7", sp_rail), ("xm8", sn_rail)):
     for x in sink_drains[role]:
         strip_via(x, sink_y, sink_y + sink_height)
         riser(x, sink_y, sn_rail[1])
-        via_at(top, "Via2", x, sum(rail) / 2)
+        kit.via(top, "Via2", x, sum(rail) / 2)
 for x in sink_drains["xm9"]:
     strip_via(x, sink_y, sink_y + sink_height)
     kit.cuts(top, "Via2", x - kit.VIA / 2, sink_y, x + kit.VIA / 2, sink_y + sink_height, kit.VIA_END,
@@ -414,8 +367,8 @@ for x, strap, rail in connectors.values():
     if min(abs(x - drain) for drain in rising) - CONNECTOR / 2 - RISER / 2 < WIDE_METAL_SPACE:
         raise SystemExit(f"{CELL}: the sink drains stand too close for a {CONNECTOR} um connector")
     kit.rect(top, "Metal2", x - CONNECTOR / 2, sp_rail[0], x + CONNECTOR / 2, sp_strap[1])
-    kit.cuts(top, "Via1", x - CONNECTOR / 2, strap[0], x + CONNECTOR / 2, strap[1], kit.VIA_END, VIA_SIDE)
-    kit.cuts(top, "Via2", x - CONNECTOR / 2, rail[0], x + CONNECTOR / 2, rail[1], kit.VIA_END, VIA_SIDE)
+    kit.cuts(top, "Via1", x - CONNECTOR / 2, strap[0], x + CONNECTOR / 2, strap[1], kit.VIA_END, kit.VIA_SIDE)
+    kit.cuts(top, "Via2", x - CONNECTOR / 2, rail[0], x + CONNECTOR / 2, rail[1], kit.VIA_END, kit.VIA_SIDE)
 
 sp_left, sn_right = connectors["SP"][0] - CONNECTOR / 2, connectors["SN"][0] + CONNECTOR / 2
 kit.rect(top, "Metal1", sp_left, sp_strap[0], core_right, sp_strap[1])
@@ -430,8 +383,8 @@ for rail in (sp_rail, sn_rail):
 gs_y = kit.snap(gs_pad[3] + kit.VIA / 2 + PAD_GAP)
 kit.rect(top, "Metal1", gs_pad[0], gs_pad[1], gs_pad[2], gs_y + kit.VIA / 2 + kit.VIA_END)
 kit.rect(top, "Metal2", gs_pad[0], gs_y - GS_STUB / 2, gs_pad[2], gs_y + GS_STUB / 2)
-via_at(top, "Via1", contact_x, gs_y)
-via_at(top, "Via2", contact_x, gs_y)
+kit.via(top, "Via1", contact_x, gs_y)
+kit.via(top, "Via2", contact_x, gs_y)
 gs_left = kit.snap(sn_right + TRACK_SPACE)
 gs_port = (gs_left, gs_y - GS_PAD[1] / 2, gs_left + GS_PAD[0], gs_y + GS_PAD[1] / 2)
 kit.rect(top, "Metal3", gs_pad[0], gs_y - GS_TRACK / 2, gs_left, gs_y + GS_TRACK / 2)
@@ -449,9 +402,9 @@ rs_y = kit.snap(ib_strap[1] - rs_low[1][1])
 kit.place(top, rs, rs_x, rs_y)
 (x0, y0), (x1, y1) = rs_high
 x0, y0, x1, y1 = rs_x + x0, rs_y + y0, rs_x + x1, rs_y + y1
-kit.cuts(top, "Via1", x0, y0, x1, y1, kit.VIA_END, VIA_SIDE)
+kit.cuts(top, "Via1", x0, y0, x1, y1, kit.VIA_END, kit.VIA_SIDE)
 kit.rect(top, "Metal2", x0, y0, x1, y1)
-kit.cuts(top, "Via2", x0, y0, x1, y1, kit.VIA_END, VIA_SIDE)
+kit.cuts(top, "Via2", x0, y0, x1, y1, kit.VIA_END, kit.VIA_SIDE)
 kit.rect(top, "Metal3", x0, dg_rail[0], x1, y1)
 kit.rect(top, "Metal3", sink_drains["xm9"][0] - RISER / 2, dg_rail[0], x1, dg_rail[1])
 
@@ -464,9 +417,7 @@ strip_via(source, clamp.y, clamp.top)
 riser(source, vss_bar[0], clamp.top)
 
 x, edge = clamp.centre, clamp.y + clamp.poly_top
-kit.rect(top, "GatPoly", x - PAD / 2, edge, x + PAD / 2, edge + BAR)
-kit.rect(top, "Cont", x - kit.CONT / 2, edge + kit.CONT_POLY,
-         x + kit.CONT / 2, edge + kit.CONT_POLY + kit.CONT)
+kit.gate_bar(top, x - PAD / 2, x + PAD / 2, edge, x, BAR, below=False)
 pd_bottom = edge + kit.CONT_POLY - kit.CONT_END
 pd_pad = (x - PD_PAD[0] / 2, pd_bottom, x + PD_PAD[0] / 2, pd_bottom + PD_PAD[1])
 kit.rect(top, "Metal1", *pd_pad)
@@ -493,7 +444,7 @@ kit.frame(top, "pSD", *ring, TAP, -PSD_OVER)
 # VSS bar into both sides of the ring, pair dummies up to its top
 kit.rect(top, "Metal2", ring_left + inset, vss_bar[0], ring_right - inset, vss_bar[1])
 for x in (ring_left + inset, ring_right - TAP + inset):
-    kit.cuts(top, "Via1", x, vss_bar[0], x + TAP - 2 * inset, vss_bar[1], kit.VIA_END, VIA_SIDE)
+    kit.cuts(top, "Via1", x, vss_bar[0], x + TAP - 2 * inset, vss_bar[1], kit.VIA_END, kit.VIA_SIDE)
 for unit, bar_top in pair_dummies:
     kit.rect(top, "Metal1", unit.centre - DUMMY_TIE / 2, bar_top - kit.CONT_END,
              unit.centre + DUMMY_TIE / 2, ring_top - TAP + inset + kit.CONT_END)
@@ -515,4 +466,5 @@ if set(labels) != set(ports):
 for port, (metal, x, y) in labels.items():
     kit.label(top, metal, port, x, y)
 
-kit.write(top)
+kit.write(top, {**{name: [2] * size[name][2] for name in ("xm5", "xm6", "xm7", "xm8", "xm9")},
+                "xm10": [1], "xm11": [switch_fingers // 2] * 2})

@@ -6,10 +6,6 @@ import kit
 
 CELL = "tomix_load"
 
-# RULES (um)
-TOP_VIA_METAL = 0.42  # TV1.d
-MIN_STRIP = 0.5  # the rppd PCell's least width
-
 # ARRANGEMENT
 # IF end of each load as drawn; the other ends share the VDD bus. LVS checks them against the schematic.
 RESISTORS = {"xr1": "IFXP", "xr2": "IFXN"}
@@ -25,22 +21,9 @@ RIM_OVERLAP = 0.3  # of the IFXN stack on the bottom plate's Metal5, keeping its
 PLATE_OVERLAP = 1.0
 RING_CLEARANCE = 1.0
 
-
-def stack(cell, x0, y0, x1, y1, top_metal):
-    """Metal2 up to top_metal on one rectangle, with full cut arrays between."""
-    kit.rect(cell, "Metal2", x0, y0, x1, y1)
-    for metal, cut in (("Metal3", "Via2"), ("Metal4", "Via3"), ("Metal5", "Via4"), ("TopMetal1", "TopVia1")):
-        kit.rect(cell, metal, x0, y0, x1, y1)
-        kit.cuts(cell, cut, x0, y0, x1, y1, TOP_VIA_METAL if cut == "TopVia1" else kit.VIA_END)
-        if metal == top_metal:
-            return
-
-
 # SCHEMATIC
 ports, devices = kit.read_schematic(CELL)
-drawn = set(RESISTORS.values()) | {"VDD", "VSS"}
-if set(ports) != drawn:
-    raise SystemExit(f"{CELL}: the schematic's ports {ports} are not the drawn {sorted(drawn)}")
+kit.check_ports(CELL, ports, set(RESISTORS.values()) | {"VDD", "VSS"})
 sizes = {(devices[name]["w"], devices[name]["l"]) for name in RESISTORS}
 if len(sizes) != 1:
     raise SystemExit(f"{CELL}: interleaving needs two equal loads, the schematic has {sorted(sizes)}")
@@ -51,8 +34,8 @@ if any(devices[name].get("b", 0) for name in RESISTORS):
 # Each load is split into parallel strips of the full length, at least two for A B A B.
 strips = max(2, round(width / (STRIP_TARGET * 1e-6)))
 strip_width = width / strips
-if strip_width < MIN_STRIP * 1e-6:
-    raise SystemExit(f"{CELL}: w={width * 1e6:.3f} um makes {strips} strips under the PCell's {MIN_STRIP} um")
+if strip_width < kit.MIN_STRIP * 1e-6:
+    raise SystemExit(f"{CELL}: w={width * 1e6:.3f} um makes {strips} strips under the PCell's {kit.MIN_STRIP} um")
 if abs(strip_width / (kit.GRID * 1e-6) - round(strip_width / (kit.GRID * 1e-6))) > 1e-6:
     raise SystemExit(f"{CELL}: w={width * 1e6:.3f} um does not split into {strips} strips on the 5 nm grid")
 capacitor = devices[SHUNT]
@@ -116,8 +99,8 @@ ifxn_stack = (ifxn_left, kit.snap(middle - STACK / 2), ifxn_left + STACK, kit.sn
 ifxp_left = tracks["IFXP"][0]
 ifxp_bottom = kit.snap(active_top + kit.METAL_SPACE)
 ifxp_stack = (ifxp_left, ifxp_bottom, ifxp_left + STACK, ifxp_bottom + STACK)
-stack(top, *ifxn_stack, "Metal5")
-stack(top, *ifxp_stack, "TopMetal1")
+kit.stack(top, *ifxn_stack, "Metal2", "Metal5")
+kit.stack(top, *ifxp_stack, "Metal2", "TopMetal1")
 
 shunt_x = kit.snap(ifxn_stack[2] - RIM_OVERLAP - shunt_left)
 shunt_y = kit.snap(middle - (shunt_bottom + shunt_top) / 2)

@@ -5,7 +5,6 @@ import kit
 CELL = "tomix_quad"
 
 # RULES (um)
-POLY_END = 0.18  # Gat.c
 PAD = 0.21  # Metal1 under Via1 on a 0.16 um strip, V1.c at the sides
 TRACK_SPACE = 0.25
 MIN_WIRE = 0.3
@@ -39,9 +38,7 @@ RING_CLEARANCE = 1.0
 
 # SCHEMATIC
 ports, devices = kit.read_schematic(CELL)
-drawn = {net for nets in SWITCHES.values() for net in nets} | {"VSS"}
-if set(ports) != drawn:
-    raise SystemExit(f"{CELL}: the schematic's ports {ports} are not the drawn {sorted(drawn)}")
+kit.check_ports(CELL, ports, {net for nets in SWITCHES.values() for net in nets} | {"VSS"})
 sizes = {(devices[name]["w"], devices[name]["l"], devices[name]["ng"]) for name in SWITCHES}
 if len(sizes) != 1:
     raise SystemExit(f"{CELL}: the common centroid needs four equal switches, not {sorted(sizes)}")
@@ -109,7 +106,7 @@ ring_left, ring_bottom, ring_right, ring_top = kit.tap_ring(
 def gate_block(left, right):
     middle, least = (left + right) / 2, kit.CONT / 2 + kit.CONT_POLY
     left, right = kit.snap(min(left, middle - least)), kit.snap(max(right, middle + least))
-    bar_top = row_bottom - POLY_END
+    bar_top = row_bottom - kit.POLY_END
     contact_top = kit.snap(bar_top - (BAR_HEIGHT - kit.CONT) / 2)
     for sign in (1, -1):
         kit.rect(top, "GatPoly", left, sign * bar_top, right, sign * (bar_top - BAR_HEIGHT))
@@ -188,4 +185,4 @@ for index, net in enumerate(RISERS):
 
 kit.label(top, "Metal1", "VSS", ring_left + kit.TAP / 2, 0.0)
 
-kit.write(top)
+kit.write(top, {name: [fingers // 2] * 2 for name in SWITCHES})

@@ -18,7 +18,7 @@ review: $(REVIEW_RUNS)
 # figures and the missed rows, and only a run without its figure line stops the target.
 build/review/review/%.txt: RUN_CONFIG := $(REVIEW)
 build/review/review/%.txt: RUN_FLAGS := --samples 0
-build/review/crossings/%.txt: RUN_CONFIG := $(REVIEW)
+build/review/crossings/%.txt: RUN_CONFIG := review/extracted.toml
 build/review/crossings/%.txt: RUN_FLAGS := --samples 0
 build/review/mismatch/%.txt: RUN_CONFIG := $(CONFIG)
 build/review/mismatch/%.txt: RUN_FLAGS := --samples 8
@@ -38,7 +38,7 @@ run_corner = $(subst .,,$(suffix $*))
 run_command = $(SIGNOFF) sim $(RUN_CONFIG) $(run_bench) --corner $(run_corner) $(RUN_FLAGS)
 run_heading = $(run_bench) $(run_corner)$(if $(findstring --samples 8,$(RUN_FLAGS)), mismatch):
 
-build/review/%.txt: $(CONFIG) review/*.toml benches/*.sp benches/*.inc review/*.sp model/* circuits/*.spice tomix/*.py $(GDS_FILES) | environment
+build/review/%.txt: $(CONFIG) review/*.toml benches/*.sp benches/*.inc review/*.sp model/* circuits/*.spice tomix/*.py $(GDS_FILES) $(MERGED_FILES) | environment
 	@mkdir -p $(@D)
 	$(run_command) --out $(basename $@) > $@.log 2>&1 || true
 	echo '$$ $(run_command)' > $@.tmp
@@ -118,7 +118,7 @@ runs/two_tone_floor.txt: benches/two_tone.sp benches/lo_load.inc circuits/*.spic
 	@cat $@
 
 # CROSSINGS
-# Each block's shortest bench once at every crossing, as corners of the review configuration,
+# Each block's shortest bench once at every crossing, on every drawn cell's extraction,
 # with the whole-chain conversion beside them.
 CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_lv_hot_bcs ff_lv_hot_wcs
 CROSSING_BENCHES := start_up headroom gm_g quad_conv load_z load_ac power_down conversion
@@ -272,14 +272,14 @@ runs/step_sizing.txt: $(call set_runs,step_sizing,step_sizing,$(ALL_CORNERS))
 # RELEASE RUNS
 # signoff run --release on every configuration, each with its checks, failures, figures and
 # verdict, then the main configuration's figures by corner.
-CONFIGS := tomix_gm tomix_quad tomix_load tomix_crossings tomix_skew tomix
+CONFIGS := tomix_bias tomix_term tomix_gm tomix_quad tomix_load tomix_lobuf tomix_ifbuf tomix_crossings tomix_skew tomix
 
 release: runs/release.txt
 
 # It reads nothing that make tracks, so it always runs anew.
 .PHONY: runs/release.txt
 
-runs/release.txt: | $(GDS_FILES)
+runs/release.txt: | $(GDS_FILES) $(MERGED_FILES)
 	@mkdir -p runs build/release
 	echo "Release runs of $$(date +%F) on commit $$(git rev-parse --short HEAD), one for each configuration. The lines are the" > $@.tmp
 	echo "checks, failures, figures and verdict that each printed, from build/release/CONFIG.log." >> $@.tmp

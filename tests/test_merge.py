@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -136,4 +137,66 @@ def test_units_keep_each_drawn_device_apart(tmp_path):
     source = tmp_path / "cell.spice"
     source.write_text(CELL)
     assert merge.main([str(source), str(tmp_path / "out.spice"), "--unit", "G=two"]) == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
+DRAWN = {
+    "xm1": {"model": "sg13_lv_nmos", "nodes": ["d", "g", "s", "b"], "l": 0.13e-6, "finger_w": 4e-6, "pcells": [2, 1]},
+    "xm2": {"model": "sg13_lv_pmos", "nodes": ["D", "G", "S", "B"], "l": 0.13e-6, "finger_w": 4e-6, "pcells": [1]},
+}
+
+
+def test_drawn_pcells_set_the_instances(tmp_path):
+    drawn = merge.read_drawn(json.dumps(DRAWN))
+    text, fingers, instances = merge.merge_netlist(CELL, drawn=drawn)
+    merged = devices(text)
+    assert (fingers, instances) == (8, 7)
+
+    # three fingers on D G S B in PCells of two and one, shares by fingers
+    assert [merged[name][2]["ng"] for name in ("X0", "X0_2")] == ["2", "1"]
+    assert merge.number(merged["X0"][2]["w"]) == pytest.approx(8e-6)
+    assert merge.number(merged["X0_2"][2]["w"]) == pytest.approx(4e-6)
+    assert merge.number(merged["X0"][2]["ad"]) == pytest.approx(10e-12 * 2 / 3)
+    assert merge.number(merged["X0_2"][2]["as"]) == pytest.approx(11e-12 / 3)
+
+    # fingers of no listed device stay as Magic wrote them
+    for name in ("X3", "X4", "X5", "X6"):
+        assert "ng" not in merged[name][2]
+    assert merged["X7"][2]["ng"] == "1"
+
+    source, listing = tmp_path / "cell.spice", tmp_path / "cell.drawn.json"
+    source.write_text(CELL)
+    listing.write_text(json.dumps(DRAWN))
+    assert merge.main([str(source), str(tmp_path / "out.spice"), "--drawn", str(listing)]) == 0
+    assert devices((tmp_path / "out.spice").read_text()) == merged
+
+
+@pytest.mark.parametrize("change", [
+    lambda drawn: drawn["xm1"].update(pcells=[2, 2]),
+    lambda drawn: drawn["xm1"].update(pcells=[3, 0]),
+    lambda drawn: drawn["xm1"].update(nodes=["d", "g", "x", "b"]),
+    lambda drawn: drawn["xm2"].update(finger_w=2e-6),
+    lambda drawn: drawn["xm2"].pop("model"),
+])
+def test_a_drawing_that_disagrees_fails(tmp_path, change):
+    drawn = json.loads(json.dumps(DRAWN))
+    change(drawn)
+    with pytest.raises(merge.NetlistError):
+        merge.merge_netlist(CELL, drawn=merge.read_drawn(json.dumps(drawn)))
+    source, listing = tmp_path / "cell.spice", tmp_path / "cell.drawn.json"
+    source.write_text(CELL)
+    listing.write_text(json.dumps(drawn))
+    assert merge.main([str(source), str(tmp_path / "out.spice"), "--drawn", str(listing)]) == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", "{}", '{"xm1": 3}'])
+def test_a_garbled_drawing_fails(tmp_path, text):
+    with pytest.raises(merge.NetlistError):
+        merge.read_drawn(text)
+    source, listing = tmp_path / "cell.spice", tmp_path / "cell.drawn.json"
+    source.write_text(CELL)
+    listing.write_text(text)
+    assert merge.main([str(source), str(tmp_path / "out.spice"), "--drawn", str(listing)]) == 1
+    assert merge.main([str(source), str(tmp_path / "out.spice"), "--drawn", str(tmp_path / "none.json")]) == 1
     assert not (tmp_path / "out.spice").exists()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -74,10 +75,40 @@ def group_key(device):
             gate, bulk, tuple(sorted((drain, source))), rest)
 
 
-def merge(fingers, unit=None):
-    """Instance lines for one group, in units of unit fingers where given (one instance otherwise)."""
+def match_key(key):
+    """A group key without the extra parameters, nets in lower case as Magic writes inner nets."""
+    model, length, width, gate, bulk, pair, _ = key
+    return (model, length, width, gate.lower(), bulk.lower(), tuple(sorted(net.lower() for net in pair)))
+
+
+def read_drawn(text):
+    """The drawn devices of one cell, as the layout script writes them: {match key: [fingers of each PCell]}."""
+    try:
+        entries = json.loads(text)
+    except ValueError as error:
+        raise NetlistError(f"the drawn devices are not JSON: {error}") from None
+    if not isinstance(entries, dict) or not entries:
+        raise NetlistError("the drawn devices list no device")
+    drawn = {}
+    for name, entry in entries.items():
+        try:
+            drain, gate, source, bulk = entry["nodes"]
+            sizes = [int(count) for count in entry["pcells"]]
+            key = (entry["model"].lower(), round(float(entry["l"]) * 1e12), round(float(entry["finger_w"]) * 1e12),
+                   gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))))
+        except (KeyError, TypeError, ValueError, AttributeError):
+            raise NetlistError(f"the drawn device {name} is not model, nodes, l, finger_w and pcells") from None
+        if not sizes or min(sizes) < 1:
+            raise NetlistError(f"the drawn device {name} has no PCell of one finger or more")
+        drawn.setdefault(key, []).extend(sizes)
+    return drawn
+
+
+def merge(fingers, unit=None, sizes=None):
+    """Instance lines for one group, in units of unit fingers, or in the given sizes, where given
+    (one instance otherwise)."""
     first = fingers[0]
-    if len(fingers) == 1 and not unit:
+    if len(fingers) == 1 and not unit and not sizes:
         return first["raw"]
     drain, gate, source, bulk = first["nets"]
     total = {key: 0.0 for key in SUMMED}
@@ -97,37 +128,47 @@ def merge(fingers, unit=None):
             total[merged] += number(values.get(own, "0"))
 
     count = round(total["ng"])
-    unit = unit or count
-    if count % unit:
-        raise NetlistError(f"{first['name']}: {count} fingers on gate {gate} do not split into units of {unit}")
+    if sizes is None:
+        unit = unit or count
+        if count % unit:
+            raise NetlistError(f"{first['name']}: {count} fingers on gate {gate} do not split into units of {unit}")
+        sizes = [unit] * (count // unit)
+    elif sum(sizes) != count:
+        raise NetlistError(f"{first['name']}: {count} fingers on gate {gate}, the layout draws {sum(sizes)}")
 
-    # every unit takes an equal share of the group's width, areas and perimeters
-    share = unit / count
-    values = dict(first["values"])
-    values["w"] = f"{total['w'] * share * 1e6:.6g}u"
-    values["ng"] = f"{unit}"
-    for key in ("as", "ad"):
-        if any(key in finger["values"] for finger in fingers):
-            values[key] = f"{total[key] * share * 1e12:.6g}p"
-    for key in ("ps", "pd"):
-        if any(key in finger["values"] for finger in fingers):
-            values[key] = f"{total[key] * share * 1e6:.6g}u"
-    order = ["w", "l", "ng"] + [key for key in values if key not in ("w", "l", "ng")]
-    text = " ".join(f"{key}={values[key]}" for key in order)
-    names = [first["name"]] + [f"{first['name']}_{index}" for index in range(2, count // unit + 1)]
-    return "\n".join(f"{name} {drain} {gate} {source} {bulk} {first['model']} {text}" for name in names)
+    # each instance takes its share of the group's width, areas and perimeters by its fingers
+    lines = []
+    for index, size in enumerate(sizes, 1):
+        share = size / count
+        values = dict(first["values"])
+        values["w"] = f"{total['w'] * share * 1e6:.6g}u"
+        values["ng"] = f"{size}"
+        for key in ("as", "ad"):
+            if any(key in finger["values"] for finger in fingers):
+                values[key] = f"{total[key] * share * 1e12:.6g}p"
+        for key in ("ps", "pd"):
+            if any(key in finger["values"] for finger in fingers):
+                values[key] = f"{total[key] * share * 1e6:.6g}u"
+        order = ["w", "l", "ng"] + [key for key in values if key not in ("w", "l", "ng")]
+        text = " ".join(f"{key}={values[key]}" for key in order)
+        name = first["name"] if index == 1 else f"{first['name']}_{index}"
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {first['model']} {text}")
+    return "\n".join(lines)
 
 
-def merge_netlist(text, units=None):
+def merge_netlist(text, units=None, drawn=None):
     """The merged netlist's text and (fingers, instances) counted over every subcircuit.
 
     units maps a gate net to the fingers of one drawn device (PCell) on that gate, so that a device
-    drawn as several PCells stays several instances.
+    drawn as several PCells stays several instances. drawn (from read_drawn) gives the PCells of
+    each schematic device as the layout places them. With it, every group becomes one instance for
+    each PCell, and fingers of no schematic device (dummies) stay as Magic wrote them.
     """
     units = units or {}
     lines = logical_lines(text)
     out, groups, places = [], {}, {}
     inside, subcircuits, fingers, instances = None, 0, 0, 0
+    used = set()
     for count, raw, line in lines:
         if line is None:
             out.append(raw)
@@ -145,6 +186,16 @@ def merge_netlist(text, units=None):
             if inside is None:
                 raise NetlistError(f"line {count}: .ends without .subckt")
             for index, members in places.items():
+                if drawn is not None:
+                    sizes = drawn.get(match_key(members[0]["key"]))
+                    used.add(match_key(members[0]["key"]))
+                    if sizes is None:
+                        out[index] = "\n".join(one["raw"] for one in members)
+                        instances += len(members) - 1
+                    else:
+                        out[index] = merge(members, sizes=sizes)
+                        instances += len(sizes) - 1
+                    continue
                 unit = units.get(members[0]["nets"][1])
                 out[index] = merge(members, unit)
                 if unit:
@@ -163,6 +214,7 @@ def merge_netlist(text, units=None):
                 instances += 1
                 continue
             key = group_key(device)
+            device["key"] = key
             if key not in groups:
                 instances += 1
                 groups[key] = len(out)
@@ -175,6 +227,10 @@ def merge_netlist(text, units=None):
         raise NetlistError(f"no .ends for {inside}")
     if not subcircuits:
         raise NetlistError("no .subckt in the netlist")
+    missing = set(drawn or {}) - used
+    if missing:
+        # a device the layout lists but the extraction does not hold, such as a net named apart
+        raise NetlistError(f"no extracted fingers for the drawn {sorted(missing)}")
     return "\n".join(out) + "\n", fingers, instances
 
 
@@ -184,7 +240,12 @@ def main(argv=None):
     parser.add_argument("out", help="merged netlist to write")
     parser.add_argument("--unit", action="append", default=[], metavar="GATE=FINGERS",
                         help="merge the fingers on this gate net in instances of this many fingers")
+    parser.add_argument("--drawn", metavar="JSON",
+                        help="merge into one instance for each PCell that the layout script lists (build/gds/CELL.drawn.json)")
     args = parser.parse_args(argv)
+    if args.drawn and args.unit:
+        print("merge: --drawn and --unit exclude each other", file=sys.stderr)
+        return 1
     units = {}
     for item in args.unit:
         gate, equals, fingers = item.partition("=")
@@ -197,8 +258,15 @@ def main(argv=None):
     except OSError as error:
         print(f"merge: cannot read {args.netlist}: {error.strerror}", file=sys.stderr)
         return 1
+    drawn = None
     try:
-        merged, fingers, instances = merge_netlist(text, units)
+        if args.drawn:
+            try:
+                drawn = read_drawn(Path(args.drawn).read_text())
+            except OSError as error:
+                print(f"merge: cannot read {args.drawn}: {error.strerror}", file=sys.stderr)
+                return 1
+        merged, fingers, instances = merge_netlist(text, units, drawn)
     except NetlistError as error:
         print(f"merge: {args.netlist}: {error}", file=sys.stderr)
         return 1

@@ -216,20 +216,37 @@ Build, rule measurement and the pytest suite take about half a minute together.
 
 ## Layout
 
-The transconductor, the quad and the loads are drawn by short gdstk scripts in `layout/` from
-the kit's PCells, and every device size is read from the cell's schematic. `make gds` writes
-`build/gds/CELL.gds` and the pictures below. Each cell has a ptap ring and labels its ports on
-metal with the schematic's names.
+Every block is drawn by a short gdstk script in `layout/` from the kit's PCells, and every device
+size is read from the cell's schematic. `make gds` writes `build/gds/CELL.gds`, the pictures
+below and, for each cell with MOS, the list of PCells that draw each schematic transistor. Each
+cell has a ptap ring and labels its ports on metal with the schematic's names. Areas and
+extracted wiring are from each cell's configuration run on 2026-12-25.
 
 | Cell | Arrangement | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
+| tomix_bias | xn1 and the eight units of xn2 (with the four of xn3) as single fingers in one row, xn1 in the middle and dummies at the ends; xp1, xp2, xi1 and xpcb interdigitated in finger pairs; xps, xpns and the output mirrors in one interdigitated row of 1 um fingers; R1 and R_B as serpentines of equal strips with a dummy strip at each end | 13388 | 729 |
+| tomix_term | R1 and R2 as 1 um strips interleaved A B A B A B B A B A B A about CT, a dummy strip at each end; xm2 and xm3 each in two halves either side of xm1 and xm9; xm6 and xm13 each in an n-well of its own; every long rail resistor one straight strip | 13120 | 409 |
 | tomix_gm | M5/M6 interdigitated two units at a time with a dummy at each end; the shunt R_s, M11, R_s centred between the source straps with a strip of Rdeg_low mirrored either side; M7/M8 interdigitated with M9 in the middle and dummies | 4481 | 404 |
 | tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid), dummies at the row ends | 340 | 93 |
 | tomix_load | each load in parallel strips interleaved A B A B, a dummy strip at each end, the IF shunt cmim beside | 605 | 21 |
+| tomix_lobuf | M1 and M2 interdigitated A B B A with dummies; the tail with its mirror input in the middle; R3 and R4 interleaved strips with dummies; coupling caps and bias resistors mirrored about the signal axis | 7487 | 173 |
+| tomix_ifbuf | the followers interdigitated A B B A with dummies; the sinks M3, M4 and the mirror input M7 in one row of 6 um fingers with M7 in the middle; coupling caps mirrored | 6239 | 246 |
 
+![tomix_bias](doc/tomix_bias_layout.png)
+![tomix_term](doc/tomix_term_layout.png)
 ![tomix_gm](doc/tomix_gm_layout.png)
 ![tomix_quad](doc/tomix_quad_layout.png)
 ![tomix_load](doc/tomix_load_layout.png)
+![tomix_lobuf](doc/tomix_lobuf_layout.png)
+![tomix_ifbuf](doc/tomix_ifbuf_layout.png)
+
+Magic extracts one transistor for every gate stripe, 729 in all, and gives each the outer fringe
+capacitance of a stand-alone device, which the kit's card gives once to a device with ng fingers.
+`make merged` therefore takes Magic's netlist of each cell (`signoff extract`) and joins the
+fingers of every drawn PCell into one instance with ng, 385 in all (`tools/merge.py`), and every
+bench simulates that netlist (`extracted =` in the configurations). It reads the conversion gain
+0.34 to 0.63 dB higher than Magic's and runs in half the time (`runs/merged.txt`, design notes,
+Seven extracted cells would have doubled every run).
 
 `tools/rules.py` measures two of the kit's rules on each built GDS, and CI fails on a
 violation: the largest distance from N+ Activ outside NWell to a substrate tie (LU.b, 20 um) and
@@ -258,8 +275,8 @@ and sign-off targets stop with a message if it lacks the pinned packages.
 python3-venv) as root or through sudo, and otherwise stops with their names. ngspice, KLayout,
 Magic, netgen and `signoff` come with the machine and must be on PATH (on this machine they are
 in `/usr/local/bin`). It then runs `make setup` and `make check`, the test command: it rebuilds
-the gm/ID tables and checks them against the committed ones, draws the three cells, measures
-their rules, runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the
+the gm/ID tables and checks them against the committed ones, draws the seven cells and writes
+their merged netlists, measures their rules, runs the pytest suite, runs `signoff run` on every configuration in `signoff/` (the
 main one, the hot low-supply crossings, the skewed crossings and one for each drawn cell) and prints
 `signoff/pending`.
 
@@ -295,13 +312,13 @@ a 0 dBm burst in both steps), `make step-sizing` (the gain step against the swit
 |---|---|
 | `circuits/` | one hand-written subcircuit per block, and the top level `tomix.spice` |
 | `benches/` | ngspice testbenches for the sign-off rows |
-| `layout/` | gdstk scripts of the drawn cells and their shared kit helpers |
+| `layout/` | gdstk scripts of the drawn cells, their shared kit helpers, and the configuration that extracts them for `make merged` |
 | `tomix/` | measurement code used by the benches (DFT bins, IIP3, wake time, current gain), the model (`model.py`, `fit.py`) and its sweeps |
 | `model/` | the model's block decks |
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
 | `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
-| `tools/merge.py` | merges an extraction's parallel fingers, for the study in `runs/merged.txt` (not signed off on) |
+| `tools/merge.py` | joins the fingers of each drawn PCell in an extraction into one instance (`make merged`), and the merging studied in `runs/merged.txt` |
 | `signoff/` | sign-off configurations, the locked limits, the drawn core and headroom rows that the main, crossings and skewed configurations share (`signoff/shared/`), and the pending list |
 | `review/`, `runs/` | review decks and their recorded runs |
-| `doc/` | datasheet, model equations, review table, design notes, the layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
+| `doc/` | datasheet, model equations, review table, design notes, the seven layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
 | `tests/` | pytest suite, planted faults |

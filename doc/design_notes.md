@@ -407,3 +407,53 @@ environment", so the two mirror-width faults of a scratch faults run errored ins
 The check now asks only that the `python3` in use holds the pinned versions of
 `requirements.txt`, whichever environment it comes from. The scratch run was discarded, and the
 release and CI runs were made with the present check.
+
+## The first drawn termination left every PMOS well floating
+
+The first extraction of tomix_term failed LVS with every PMOS bulk on a net of its own. The kit's
+ntap1 PCell stops its Metal1 0.16 um inside its Activ, while a MOS PCell's strips run the full
+height, so a riser started at the tap's Activ edge missed the tap's metal. Each riser now starts
+from the tap's own Metal1 box. The first DRC of the same cell also failed pSD.b, because
+neighbouring PMOS PCells left 0.24 um notches between their own pSD. One pSD band is drawn over
+each run of PMOS.
+
+## Wiring on NST slowed the extracted start-up past 200 ns
+
+The first drawn tomix_bias started in 200.9 ns at ss_cold, against 123.5 ns on the schematic. About
+65 fF of wiring on NST divided the 24 fF kick of xkick, because NST's trunk crossed five rows and a
+15 um Metal2 riser sat on xsen's drain beside its NSRC strips. With the wiring capacitors taken out
+of the extracted netlist at ss_cold the start-up took 143.1 ns, and NST's alone was worth 18 ns.
+The start-up devices now stand at the left ends of three adjacent rows next to the trunks, NST
+takes the lowest track of each channel with an empty track above it, and Via1 and Metal2 cover
+only the top 1 um of each strip. NST carries 17 fF and the start-up takes 172.9 ns at ss_cold on
+the extraction.
+
+## The bias mirrors were not in whole fingers
+
+Drawing the output mirrors of tomix_bias in one interdigitated row showed that xps, xogm, xolo
+and xosf had fingers of 2.5, 2.5, 2.0 and 3.0 um, so IB_LO ran 1.4 % above and IB_SF 1.0 % below
+their written ratios. All five PS mirrors now have 1 um fingers (5, 3, 20, 34 and 48), and xns and
+xoct moved to 2.4 um fingers to keep IB_CT. IB_LO fell 1.3 % and IB_SF rose 1.0 % to 1.700 and
+2.401 times IB_GM at tt, and IB_GM and IB_CT stayed within 0.2 %. The follower sinks of
+tomix_ifbuf had the same fault against their mirror input (5 against 6 um fingers, a 1:5 ratio
+about 3 % low) and now share its 6 um finger. R1 and R_B are drawn as serpentines and written as
+their strips in series, 6 x 9.77 um and 2 x 10.86 um, so each totals the resistance of its former
+single strip (30.61 and 11.31 kohm at tt) with the rppd heads counted.
+
+## Seven extracted cells would have doubled every run
+
+With all seven cells drawn, Magic's netlists hold 729 MOS fingers and the conversion bench took
+173 s at tt, against about 90 s with three cells. The design review (Review of the plan to draw
+the other blocks) put CI at about 40 minutes on such netlists.
+Magic's netlist also gives every finger the outer fringe of a stand-alone transistor, which the
+kit's card gives once to a device with ng fingers, and on seven cells it reads the conversion gain
+0.34 to 0.63 dB lower than the drawn devices as the card describes them (`runs/merged.txt`). The
+layout scripts now list the PCells of every MOS, and the benches simulate Magic's netlist with the
+fingers of each PCell joined into one instance, 385 instances in all. The conversion run at tt
+takes 92 s.
+
+Two traps came with it. A cell configuration that names its merged netlist cannot extract before
+that netlist exists, so the merge extracts through a configuration of its own without it
+(`layout/extract.toml`). And the extraction stops on a layout that does not match its schematic,
+so the quad's planted gate swap is built with `make gds` alone and left to the lvs check, while
+the circuit faults rebuild their own cell with `make merged DRAWN=CELL`.
