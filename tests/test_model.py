@@ -1,5 +1,8 @@
 import math
 import re
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -518,6 +521,11 @@ def bench_env(monkeypatch, tmp_path):
     parameters = {"stages": [cubic(8.9e-3, -3.6), quad, if_path], "h_in": 0.52, "response": {1e8: 1.0}}
     monkeypatch.setattr(fit, "fit", lambda folder, env: (dict(MAIN), parameters, {"gm": 922.0}, shared))
 
+    # No ngspice here: a test that needs the decks patches run_deck itself.
+    def not_run(name, folder, env, low_gain=False):
+        raise fit.BenchError(f"{fit.run_name(name, low_gain)}.sp is not run in the tests")
+    monkeypatch.setattr(fit, "run_deck", not_run)
+
 
 def test_a_failed_low_step_fit_leaves_every_main_figure(monkeypatch, tmp_path, capsys):
     bench_env(monkeypatch, tmp_path)
@@ -612,3 +620,34 @@ def test_record_line_cut_short_keeps_its_figures(tmp_path):
     assert sweeps.read_record(path) == {("model", "tt"): {"cg_db": 1.05, "iip3_low_dbm": 7.14}}
     with pytest.raises(ValueError, match="no model.p1db_low_dbm"):
         sweeps.compare(sweeps.read_record(path), "model.p1db_low_dbm", "compression.p1db_dbm", 1.0)
+
+
+def test_every_deck_runs_once_side_by_side(monkeypatch, tmp_path):
+    calls, lock, active = [], threading.Lock(), [0, 0]
+
+    def run(name, folder, env, low_gain=False):
+        with lock:
+            calls.append((name, low_gain))
+            active[0] += 1
+            active[1] = max(active)
+        time.sleep(0.05)
+        with lock:
+            active[0] -= 1
+        if name == "quad":
+            raise fit.BenchError("quad.sp failed (exit 1): timestep too small")
+        return {"sink_ua": 1350.0 if low_gain else 930.0}
+    monkeypatch.setattr(fit, "run_deck", run)
+
+    with ThreadPoolExecutor(fit.DECK_WORKERS) as pool:
+        fit.start(tmp_path, {}, pool)
+        assert fit.deck("chain", tmp_path, {}, low_gain=True) == {"sink_ua": 1350.0}
+        assert fit.deck("gm", tmp_path, {}) == {"sink_ua": 930.0}
+        with pytest.raises(fit.BenchError, match="quad.sp failed"):
+            fit.deck("quad", tmp_path, {})
+    assert sorted(calls) == sorted(fit.DECK_RUNS) and len(calls) == 8
+    assert active[1] == fit.DECK_WORKERS
+
+    # a deck that was not started runs on its own
+    fit.started.clear()
+    assert fit.deck("gm", tmp_path, {}, low_gain=True) == {"sink_ua": 1350.0}
+    assert calls[-1] == ("gm", True) and len(calls) == 9

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -87,6 +88,28 @@ def run_deck(name, folder, env, low_gain=False):
         raise BenchError(f"{run}.sp failed (exit {result.returncode}): "
                          f"{errors[0].strip() if errors else 'see ' + log.name}")
     return printed(text, run)
+
+
+# DECKS
+# The decks of one corner are independent, so they run side by side, longest first, one ngspice
+# thread each. A fault's corners run one after another, and the model sets the faults' time.
+DECK_RUNS = [("quad", False), ("ifpath", False), ("chain", True), ("chain", False),
+             ("gm_steps_low", False), ("gm_tones_low", False), ("gm", False), ("gm", True)]
+DECK_WORKERS = 4
+started = {}  # (deck, low_gain) -> its run
+
+
+def start(folder, env, pool):
+    """Start every deck of the corner in the pool."""
+    started.clear()
+    started.update({(name, low_gain): pool.submit(run_deck, name, folder, env, low_gain)
+                    for name, low_gain in DECK_RUNS})
+
+
+def deck(name, folder, env, low_gain=False):
+    """The figures of one deck, from its started run where there is one."""
+    run = started.get((name, low_gain))
+    return run.result() if run else run_deck(name, folder, env, low_gain)
 
 
 def printed(text, name):
@@ -320,14 +343,14 @@ def fit(folder, env):
     """Every block run of the main step at the corner that the environment names, the model's
     figures, the parameters for the sweeps, and what the low-gain step shares with the main step."""
     sinks = {}
-    figures = run_deck("gm", folder, env)
+    figures = deck("gm", folder, env)
     sinks["gm"] = sink_current(figures, "gm")
     gm_stage, h_in, rf_noise, rf_source = transconductor(folder, figures)
 
-    sinks["quad"] = sink_current(run_deck("quad", folder, env), "quad")
+    sinks["quad"] = sink_current(deck("quad", folder, env), "quad")
     quad_stage, v_lo, residue, sensitivity = quad(folder)
 
-    figures = run_deck("ifpath", folder, env)
+    figures = deck("ifpath", folder, env)
     sinks["ifpath"] = sink_current(figures, "ifpath")
     if_stage, z_if, response, v_switch, noise_blocks = if_path(folder, figures)
 
@@ -357,7 +380,7 @@ def fit(folder, env):
     }
 
     # Whole mixer, and the same three stages inside it, to place any error
-    sinks["chain"] = sink_current(run_deck("chain", folder, env), "chain")
+    sinks["chain"] = sink_current(deck("chain", folder, env), "chain")
     vrf, irf, iif, vif = chain(folder, "chain")
     chain_db = float(measure.db20(vif / vrf))
     result["chain_cg_db"] = chain_db
@@ -399,7 +422,7 @@ def fit_low(folder, env, shared):
 
     def run(name, low_gain=False):
         label = run_name(name, low_gain)
-        sinks[label] = sink_current(run_deck(name, folder, env, low_gain), label)
+        sinks[label] = sink_current(deck(name, folder, env, low_gain), label)
 
     def gm_run():
         run("gm", low_gain=True)
@@ -474,14 +497,17 @@ def main(argv=None):
             print(f"tomix.fit: {name} is not set; run this as the model bench", file=sys.stderr)
             return 1
     folder = Path(env["SIGNOFF_DIR"])
-    try:
-        result, parameters, sinks, shared = fit(folder, env)
-    except (BenchError, ValueError, KeyError) as error:
-        print(f"tomix.fit: {error}", file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(DECK_WORKERS) as pool:
+        start(folder, env, pool)
+        try:
+            result, parameters, sinks, shared = fit(folder, env)
+        except (BenchError, ValueError, KeyError) as error:
+            print(f"tomix.fit: {error}", file=sys.stderr)
+            return 1
 
-    # A low-step figure that cannot be computed fails its own row only.
-    low, low_sinks, failures = fit_low(folder, env, shared)
+        # A low-step figure that cannot be computed fails its own row only.
+        low, low_sinks, failures = fit_low(folder, env, shared)
+    started.clear()
     for failure in failures:
         print(f"tomix.fit: low-gain step: {failure}", file=sys.stderr)
     figures = {**result, **low, "sink_ua": worst_sink({**sinks, **low_sinks})}

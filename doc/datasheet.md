@@ -20,7 +20,7 @@ both steps, and in the main step a shunt of R_s, a switch and R_s lies across it
 switch lowers the conversion gain by about 6 dB and raises IIP3 and P1dB for strong signals, while
 the bias and every headroom margin stay where they are, because no dc flows through either path.
 
-The transconductor, the quad and the loads are drawn. The bias, termination, LO buffer and IF followers are simulated from their schematics with the top level's estimated wire loads.
+Every block is drawn. The blocks are simulated from their extraction, joined by the top level's estimated wire loads until the macro itself is drawn.
 
 ## Pins
 
@@ -145,15 +145,25 @@ Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at t
 
 ## Layout
 
+Every block is a drawn cell with a ptap ring. The benches simulate each from Magic's extraction with the fingers of every drawn PCell joined into one instance (`runs/merged.txt`).
+
 | Cell | Arrangement | Area (um2) |
 |---|---|---|
+| tomix_bias | xn1 amid the eight single-finger units of xn2 and the four of xn3, with dummies; the PB mirrors interdigitated in finger pairs; xps, xpns and the output mirrors in one interdigitated row; R1 and R_B as serpentines of equal strips | 13388 |
+| tomix_term | R1 and R2 as interleaved strips about the centre tap with a dummy at each end; the CT driver and its replica in split halves; the rail's xm6 and xm13 each in a well of its own | 13120 |
 | tomix_gm | M5/M6 interdigitated two units at a time with a dummy at each end; the shunt R_s, M11, R_s centred between the source straps with a strip of Rdeg_low mirrored either side; M7/M8 interdigitated with M9 in the middle and dummies | 4481 |
 | tomix_quad | each switch in two halves, M1 M2 M3 M4 over M4 M3 M2 M1 (common centroid) | 340 |
 | tomix_load | each load in strips interleaved A B A B, a dummy strip at each end, the IF shunt beside | 605 |
+| tomix_lobuf | M1 and M2 interdigitated with dummies, R3 and R4 interleaved strips, coupling caps and bias resistors mirrored | 7487 |
+| tomix_ifbuf | the followers interdigitated; the sinks and their mirror input in one row with the input in the middle; coupling caps mirrored | 6239 |
 
+![tomix_bias](tomix_bias_layout.png)
+![tomix_term](tomix_term_layout.png)
 ![tomix_gm](tomix_gm_layout.png)
 ![tomix_quad](tomix_quad_layout.png)
 ![tomix_load](tomix_load_layout.png)
+![tomix_lobuf](tomix_lobuf_layout.png)
+![tomix_ifbuf](tomix_ifbuf_layout.png)
 
 ## Unmet and listed
 
