@@ -42,41 +42,40 @@ split the headroom at the skewed corners).
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, electrical table and
-curves. The tables below are kept in step with it. The extracted column has tomix_gm, tomix_quad
-and tomix_load from their drawn layouts (Magic extraction, capacitance only, one transistor per
-gate stripe rather than merged fingers, `runs/merged.txt`) and the other blocks from their
-schematics with the top level's estimated wire loads. The model is fitted at each corner from
-block runs of that same netlist (`doc/model.md`). The extracted and model
-figures come from the release run `signoff run signoff/tomix.toml --release` of 2026-12-25 on
-commit eea69d9 (`make release`, `runs/release.txt`), and the schematic ones from `make schematic`
-(`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL, because a release
-allows no open item, and two fault entries are listed misses in `signoff/pending`: the
-mirror-width slip aimed at p1db (design notes, The model bench stopped on a slipped bias) and
-the slipped QX follower aimed at model_gain. Each slip is caught by a second entry, at the
-model_bias and pair_margin rows. The three cell configurations, the crossings configuration and
-the skewed-corner configuration gave SIGNOFF PASS.
+curves. The tables below are kept in step with it. The extracted column has all seven blocks from
+their drawn layouts (Magic extraction, capacitance only, with the fingers of each drawn PCell
+joined into one instance, `runs/merged.txt`), joined by the top level's estimated wire loads. The
+model is fitted at each corner from block runs of that same netlist (`doc/model.md`). The
+extracted and model figures come from the release run `signoff run signoff/tomix.toml --release`
+of 2026-12-26 on commit 05eda78 (`make release`, `runs/release.txt`), and the schematic ones from
+`make schematic` (`runs/schematic.txt`). That run met every row. Its verdict was SIGNOFF FAIL,
+because a release allows no open item, and two fault entries are listed misses in
+`signoff/pending`: the mirror-width slip aimed at p1db (design notes, The model bench stopped on
+a slipped bias) and the slipped QX follower aimed at model_gain. Each slip is caught by a second
+entry, at the model_bias and pair_margin rows. The seven cell configurations, the crossings
+configuration and the skewed-corner configuration gave SIGNOFF PASS.
 
 Every row of the specification is judged in the main step (GAIN high):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion gain (dB), schematic / extracted | at least -2 | 1.40 / 0.80 | 2.64 / 2.11 | 0.46 / -0.21 |
-| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.03 to 1.88 / 0.43 to 1.21 | | |
-| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.83 / 1.41 | | |
-| IIP3, model (dBm) | at least -6 | 1.86 | 0.82 | 2.68 |
-| Input P1dB, model (dBm) | at least -17 | -7.69 | -8.80 | -6.83 |
-| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 16.0 | 14.3 | 17.3 |
-| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.26 | 0.27 | 0.26 |
-| Sink current in the model's block runs (uA), own row | 700 to 1300 | 926.1 | 842.6 | 1100.7 |
-| Wake-up to within 1 dB of final gain (ns) | at most 200 | 40 / 40 | 60 / 60 | 40 / 40 |
-| Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 123.5 | 126.5 | 119.5 |
-| Power-down supply current (uA) | at most 2 | | | 0.55 / 0.53 |
-| Active power (mW) | at most 10.5 | 8.40 / 8.40 | | |
-| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -58.9 / -66.2 | | |
-| Sink saturation margin (mV), own row | at least 50 | 82.5 / 82.5 | 67.9 / 67.9 | 108.9 / 108.9 |
-| Pair saturation margin (mV), own row | at least 50 | 121.5 / 121.7 | 97.4 / 97.5 | 212.4 / 212.6 |
-| Quad margin at the LO crossing (mV), own row | at least 50 | 217.8 / 219.5 | 217.0 / 218.6 | 120.3 / 122.1 |
-| Quad-gate rail overshoot after a 10 uA step (%), own row | at most 10 | 3.32 | 0.16 | 0.18 |
+| Conversion gain (dB), schematic / extracted | at least -2 | 1.41 / 0.94 | 2.67 / 2.22 | 0.45 / -0.03 |
+| Conversion gain, 8 mismatch samples at tt (dB) | at least -2 | 1.22 to 1.90 / 0.70 to 1.14 | | |
+| IIP3, two-tone at -24 dBm per tone (dBm) | at least -6 (stretch -2) | 1.84 / 1.48 | | |
+| IIP3, model (dBm) | at least -6 | 1.87 | 0.80 | 2.76 |
+| Input P1dB, model (dBm) | at least -17 | -7.67 | -8.79 | -6.78 |
+| SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 15.9 | 14.2 | 17.1 |
+| Model gain against the whole-chain transient (dB) | at most 0.5 | 0.24 | 0.25 | 0.25 |
+| Sink current in the model's block runs (uA), own row | 700 to 1300 | 925.5 | 843.5 | 1098.0 |
+| Wake-up to within 1 dB of final gain (ns) | at most 200 | 50 / 60 | 60 / 90 | 40 / 50 |
+| Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 119.8 / 148.3 | 123.5 / 172.9 | 101.7 / 128.5 |
+| Power-down supply current (uA) | at most 2 | | | 0.55 / 0.54 |
+| Active power (mW) | at most 10.5 | 8.48 / 8.48 | | |
+| LO feedthrough at IF, worst of 8 samples (dBm) | at most -40 (stretch) | -54.8 / -62.8 | | |
+| Sink saturation margin (mV), own row | at least 50 | 82.0 / 82.0 | 67.6 / 67.6 | 108.1 / 108.1 |
+| Pair saturation margin (mV), own row | at least 50 | 121.5 / 121.6 | 97.4 / 97.4 | 213.1 / 213.3 |
+| Quad margin at the LO crossing (mV), own row | at least 50 | 218.7 / 220.3 | 216.8 / 218.5 | 121.5 / 123.3 |
+| Quad-gate rail overshoot after a 10 uA step (%), own row, extracted | at most 10 | 3.55 | 0.15 | 0.22 |
 
 The low-gain step's rows are the project's own. Each input-referred limit is the specification's
 main-step limit moved by the nominal 6 dB step. The two steps side by side, all from the same
@@ -84,20 +83,20 @@ release run, on the extracted core and the model fitted from it:
 
 | Figure | Main step limit | tt | ss_cold | ff_hot | Low-gain step limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain (dB), extracted | at least -2 | 0.80 | 2.11 | -0.21 | | -4.95 | -3.37 | -6.29 |
-| Gain step, main less low (dB), extracted | | | | | 5 to 7 | 5.74 | 5.49 | 6.08 |
-| IIP3, model (dBm) | at least -6 | 1.86 | 0.82 | 2.68 | at least 0 | 7.15 | 5.44 | 8.75 |
-| IIP3, two-tone, extracted (dBm) | at least -6, -24 dBm per tone | 1.41 | | | at least 0, -18 dBm per tone | 6.22 | | |
-| Input P1dB, model (dBm) | at least -17 | -7.69 | -8.80 | -6.83 | at least -11 | -1.90 | -3.61 | -0.31 |
-| SSB noise figure, model, estimate (dB) | at most 22 | 16.0 | 14.3 | 17.3 | at most 28 | 21.6 | 19.6 | 23.2 |
-| Model gain against the whole chain (dB) | at most 0.5 | 0.26 | 0.27 | 0.26 | at most 0.5 | 0.17 | 0.21 | 0.14 |
-| Power-down supply current (uA), extracted | at most 2 | | | 0.53 | at most 2 | | | 0.50 |
+| Conversion gain (dB), extracted | at least -2 | 0.94 | 2.22 | -0.03 | | -5.19 | -3.67 | -6.49 |
+| Gain step, main less low (dB), extracted | | | | | 5 to 7 | 6.13 | 5.89 | 6.45 |
+| IIP3, model (dBm) | at least -6 | 1.87 | 0.80 | 2.76 | at least 0 | 7.87 | 6.14 | 9.53 |
+| IIP3, two-tone, extracted (dBm) | at least -6, -24 dBm per tone | 1.48 | | | at least 0, -18 dBm per tone | 6.89 | | |
+| Input P1dB, model (dBm) | at least -17 | -7.67 | -8.79 | -6.78 | at least -11 | -1.34 | -3.05 | 0.29 |
+| SSB noise figure, model, estimate (dB) | at most 22 | 15.9 | 14.2 | 17.1 | at most 28 | 21.9 | 20.0 | 23.5 |
+| Model gain against the whole chain (dB) | at most 0.5 | 0.24 | 0.25 | 0.25 | at most 0.5 | 0.14 | 0.17 | 0.10 |
+| Power-down supply current (uA), extracted | at most 2 | | | 0.54 | at most 2 | | | 0.51 |
 | Settling after a GAIN edge, slower edge (ns), extracted | | | | | at most 50 | 20 | 20 | 20 |
-| Sink current, low against main (%), extracted | | | | | at most 1 | 3e-6 | 2e-7 | 2e-5 |
+| Sink current, low against main (%), extracted | | | | | at most 1 | 3e-6 | 3e-8 | 2e-5 |
 
 The headroom bench holds each margin as the least of both steps, and the two steps give the same
 margins to the digits shown, since no dc flows through Rdeg_low or the shunt. The schematic reads
-the gain step about 3.4 dB high, 9.07, 8.93 and 9.29 dB (`runs/schematic.txt`), because it has none of the source nodes'
+the gain step about 3 dB high, 9.07, 8.93 and 9.29 dB (`runs/schematic.txt`), because it has none of the source nodes'
 extracted capacitance, so the step is judged on the extraction only (design notes, The gain step
 fell short at 2.4 GHz). On the extracted core at eight crossings of supply, temperature and
 passives the step is 5.17 to 6.16 dB, least at ff, 1.08 V, 85 C with wcs passives
@@ -110,15 +109,15 @@ The figures are from their release runs of `runs/release.txt`:
 
 | Margin (mV), limit at least 50 | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| Sinks | 67.9 | 60.4 | 60.9 | 76.7 | 71.7 |
-| Pair | 84.8 | 81.5 | 52.0 | 90.4 | 106.6 |
-| Quad at the LO crossing | 87.2 | 122.0 | 107.6 | 57.0 | 86.6 |
+| Sinks | 67.7 | 60.5 | 60.4 | 76.1 | 71.7 |
+| Pair | 84.7 | 81.1 | 52.4 | 90.5 | 106.3 |
+| Quad at the LO crossing | 86.7 | 120.6 | 107.7 | 58.0 | 85.2 |
 
 | Margin (mV), limit at least 50 | sf, bcs passives | sf, wcs passives | fs, bcs passives | fs, wcs passives |
 |---|---|---|---|---|
-| Sinks | 69.9 | 67.4 | 68.9 | 64.0 |
-| Pair | 63.9 | 90.4 | 79.7 | 93.3 |
-| Quad at the LO crossing | 77.3 | 97.2 | 80.2 | 113.1 |
+| Sinks | 69.4 | 67.5 | 68.2 | 64.1 |
+| Pair | 64.3 | 90.1 | 79.8 | 93.2 |
+| Quad at the LO crossing | 77.6 | 95.8 | 81.1 | 111.6 |
 
 At ss with bcs passives VQG rests on the supply, so the pair's 52.0 mV there is the most that
 supply leaves it. Before VQG was referenced to a quad replica, the skewed crossings left the pair
@@ -136,23 +135,32 @@ of the power sweep (`runs/model_p1db_low.txt`).
 A 0 dBm RF burst of 100 ns followed by -30 dBm leaves the gain within 1 dB of its final value 20
 ns after the burst, in both steps at the three corners (`make overload`, `runs/overload.txt`).
 
-The start-up row simulates tomix_bias alone, which is not drawn, so it has one figure. The
-headroom rows are operating points, which the capacitance-only extraction moves only through
-the resistor strips of the drawn loads. The quad-gate rail is in tomix_term, which stays
-schematic, so its row has one figure. At ss and 1.08 V the rail rests on the supply and its loop
-has no gain there. Where it regulates, its loop has 74 to 105 degrees of phase margin at the three
-corners and the crossings (`runs/vqg_loop.txt`, `make review`).
+The start-up row simulates tomix_bias alone, now from its extraction, where the wiring on its
+start-up node costs up to 49 ns at ss_cold (design notes, Wiring on NST slowed the extracted
+start-up past 200 ns). The headroom rows are operating points, which the capacitance-only
+extraction moves only through the resistor strips of the drawn cells. The quad-gate rail's row
+reads the drawn tomix_term. At ss and 1.08 V the rail rests on the supply and its loop has no gain
+there. Where it regulates, its loop has 74 to 105 degrees of phase margin at the three corners
+and the crossings, on the schematic before the blocks around the core were drawn
+(`runs/vqg_loop.txt`, `make review`).
 
 Each drawn cell has its own configuration with one row on that block alone, loaded by its real
-neighbours. Its limit is the least value with which the rest of the chain, as measured on the
-schematic, still gives -2 dB at every corner. The figures are from the release run, schematic
-figures from `signoff sim ... --schematic`.
+neighbours, and the LO buffer's by the quad's extraction and the top level's 20 fF on each of LQP
+and LQN. A limit that the chain sets is the least value with which the rest of the chain, as
+measured when the row was written, still gives -2 dB at every corner, with its derivation beside
+the row. The extracted figures are from the release runs, and the schematic ones, with every
+cell from its schematic, from `signoff sim signoff/tomix_CELL.toml BENCH --schematic` on
+2026-12-26.
 
 | Cell | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tomix_gm | G at 2.4 GHz in the main step (mS), schematic / extracted | at least 6.91 | 8.89 / 8.85 | 8.97 / 8.94 | 9.36 / 9.32 |
-| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.568 / 0.549 | 0.582 / 0.567 | 0.538 / 0.516 |
+| tomix_bias | reference start-up, EN step and supply ramp (ns), schematic / extracted | at most 200 | 119.8 / 148.3 | 123.5 / 172.9 | 101.7 / 128.5 |
+| tomix_term | return loss at 2.4 GHz from 100 ohm, tomix_gm's gates as load (dB), schematic / extracted | at least 10 | 22.1 / 21.9 | 19.4 / 19.3 | 24.2 / 23.5 |
+| tomix_gm | G at 2.4 GHz in the main step (mS), schematic / extracted | at least 6.91 | 8.89 / 8.85 | 8.98 / 8.94 | 9.35 / 9.31 |
+| tomix_quad | current conversion gain, schematic / extracted | at least 0.41 | 0.567 / 0.569 | 0.582 / 0.581 | 0.536 / 0.541 |
 | tomix_load | differential impedance at 100 MHz (ohm), schematic / extracted | 595 to 805 | 692 / 688 | 748 / 743 | 636 / 632 |
+| tomix_lobuf | LO swing at the quad gates, 2.5 GHz peak differential (mV), schematic / extracted | at least 270 | 409 / 406 | 431 / 427 | 400 / 399 |
+| tomix_ifbuf | follower gain at 100 MHz into 1 kohm and 0.5 pF (dB), schematic / extracted | at least -4.6 | -2.77 / -2.92 | -2.54 / -2.68 | -2.89 / -3.04 |
 
 The crossings of supply, temperature and passives against transistors were run once outside
 CI on the schematic (`make crossings`, `runs/crossings.txt`). Every block works there, and the
@@ -176,43 +184,49 @@ From -24 to -30 dBm per tone the IM3 falls by 18.0 dB and the fundamental by 6.0
 slope, and the IIP3 moves from 1.83 to 1.85 dBm.
 
 `.ci/run` on a clean clone with an empty HOME and only the system's own directories on PATH took
-27 min 47 s on 8 cores on 2026-12-25 (commit 218dd3b), and 133 CPU-minutes, so about 67 minutes
+25 min 20 s on 8 cores on 2026-12-26 (commit 05eda78), and 174 CPU-minutes, so about 87 minutes
 on 2 cores. Its verdicts were SIGNOFF OPEN for tomix, whose open items are the two listed fault
-misses, and SIGNOFF PASS for the crossings, the skewed crossings and each cell. The clone has no
-lock beside it, so its lock check was N/A there, and `signoff lock` passes in the checkout. The
-configurations run side by side. The wall time of each, and of each bench in the main one with
-up to eight runs sharing the cores, was:
+misses, and SIGNOFF PASS for the crossings, the skewed crossings and each of the seven cells. The
+clone has no lock beside it, so its lock check was N/A there, and `signoff lock` passes in the
+checkout. The configurations run side by side. The wall time of each, and of each bench in the
+main one with up to eight runs sharing the cores, was:
 
 | Configuration or bench | Runs | Wall time |
 |---|---|---|
-| `signoff/tomix.toml`, rows | | 728 s |
-| `signoff/tomix.toml`, faults (start-up, QX follower twice, mirror width twice) | | 895 s |
-| conversion | 3 corners and 8 samples | 81 to 133 s each |
-| two_tone | tt, in each step | 358 and 357 s |
-| wake_up | 3 corners | 280 to 287 s each |
-| model, both steps | 3 corners | 286 to 289 s each |
-| step_settle | 3 corners | 189 to 201 s each |
-| gain_step | 3 corners | 158 to 162 s each |
-| power_down | ff_hot, in each step | 159 and 158 s |
-| vqg_step | 3 corners | 65 to 71 s each |
-| start_up, headroom | 3 corners each | under 3 s each |
-| `signoff/tomix_crossings.toml`, whole | | 11 s |
-| `signoff/tomix_skew.toml`, whole | | 15 s |
-| `signoff/tomix_gm.toml`, whole | | 31 s |
-| `signoff/tomix_quad.toml`, whole, with its layout fault | | 162 s |
-| `signoff/tomix_load.toml`, whole | | 18 s |
+| `signoff/tomix.toml`, rows | | 933 s |
+| `signoff/tomix.toml`, faults (start-up, QX follower twice, mirror width twice) | | 512 s |
+| conversion | 3 corners and 8 samples | 137 to 218 s each |
+| two_tone | tt, in each step | 478 and 557 s |
+| wake_up | 3 corners | 372 to 485 s each |
+| model, both steps | 3 corners | 246 to 255 s each |
+| step_settle | 3 corners | 231 to 236 s each |
+| gain_step | 3 corners | 192 to 221 s each |
+| power_down | ff_hot, in each step | 193 and 218 s |
+| vqg_step | 3 corners | 84 to 101 s each |
+| start_up, headroom | 3 corners each | under 7 s each |
+| `signoff/tomix_crossings.toml`, whole | | 39 s |
+| `signoff/tomix_skew.toml`, whole | | 37 s |
+| `signoff/tomix_bias.toml`, whole | | 84 s |
+| `signoff/tomix_term.toml`, whole | | 55 s |
+| `signoff/tomix_gm.toml`, whole | | 54 s |
+| `signoff/tomix_quad.toml`, whole, with its layout fault | | 168 s |
+| `signoff/tomix_load.toml`, whole | | 42 s |
+| `signoff/tomix_lobuf.toml`, whole, with the quad's extraction | | 130 s |
+| `signoff/tomix_ifbuf.toml`, whole | | 50 s |
 
-The low-gain step added the gain_step, step_settle and low-step runs and 70 to 100 s to each model
-run. The transient benches run on KLU, which keeps the low-gain step's runs as fast as the main
-step's (design notes, Transients in the low-gain step ran three times slower), and the row of the
-low-step two-tone comes first among the project's own rows, so its run starts early. Each fault
-runs its row at every corner on a quarter of the cores, so the three model reruns set the faults'
-time (861 to 893 s each), and the QX follower's second entry runs only the headroom bench (7 s).
-We kept Magic's extraction rather than a netlist with merged fingers, which would run three to
-four times faster, because the two disagree by up to 0.5 dB (`runs/merged.txt`, design review
-K3).
+Every bench simulates the merged netlists of `make merged`, which run about twice as fast as
+Magic's on seven drawn cells (`runs/merged.txt`). The transient benches run on KLU, which keeps
+the low-gain step's runs as fast as the main step's (design notes, Transients in the low-gain step
+ran three times slower), and the row of the low-step two-tone comes first among the project's own
+rows, so its run starts early. Each fault runs its corners one after another on a share of the
+cores, so the three entries aimed at model rows set the faults' time (506 to 510 s each), and
+the model bench runs its eight block decks four at a time for that reason (design notes, The
+faults took 18 minutes on seven drawn blocks). The start-up fault and the QX follower's second
+entry run only short benches (33 and 32 s with their builds). The first CI run with all seven
+cells drawn, before the model's decks ran side by side, took 34 min 16 s (commit b22f2fd).
 
-Build, rule measurement and the pytest suite take about half a minute together.
+Setting up `.venv`, the build with its merged netlists, the rule measurement and the pytest suite
+take about a minute and a half together.
 
 ## Layout
 
@@ -280,10 +294,11 @@ their merged netlists, measures their rules, runs the pytest suite, runs `signof
 main one, the hot low-supply crossings, the skewed crossings and one for each drawn cell) and prints
 `signoff/pending`.
 
-We tried both commands on fresh clones of commit 218dd3b, each clone used once. The first
-command took 1 min 44 s with an empty HOME and 1 min 44 s with only the system's own directories
-on PATH, where `make setup` builds `.venv` from Debian's `python3`. The second took 27 min 47 s
-with an empty HOME and the system-only PATH together (the CI run above). Each fault's copy of the
+We tried both commands on fresh clones of commit 05eda78, each clone used once. The first
+command took 2 min 28 s with an empty HOME and 2 min 26 s with an empty HOME and only the system's
+own directories on PATH, where `make setup` builds `.venv` from Debian's `python3`. Both printed
+cg_db = 0.93891. The second took 25 min 20 s with an empty HOME and the system-only PATH together
+(the CI run above). Each fault's copy of the
 project includes `.venv` (about 300 MB).
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made

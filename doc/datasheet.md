@@ -1,6 +1,6 @@
 # tomix datasheet
 
-tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.3 mW, and reaches its final gain within 60 ns of EN rising.
+tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.5 mW, and reaches its final gain within 90 ns of EN rising.
 
 Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared tail: the two sources are joined only by Rdeg, and each source has its own NMOS sink of about 1 mA, so the bias current and the headroom do not depend on Rdeg. The topology follows "A low-power down-conversion Gilbert mixer built on a differential transconductor whose ac and dc current paths are isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), section 2.
 
@@ -52,7 +52,7 @@ The three sign-off corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs
 
 Minimum, typical and maximum are the least, the tt and the largest of the three corners, unless the row names fewer. The source column says where each figure comes from:
 
-- extracted: transistors, with tomix_gm, tomix_quad and tomix_load from their Magic extraction (one transistor per gate stripe, not merged, `runs/merged.txt`), from the release runs `signoff run signoff/tomix.toml --release`, `signoff run signoff/tomix_crossings.toml --release` and `signoff run signoff/tomix_skew.toml --release` of 2026-12-25 on commit eea69d9 (`runs/release.txt`), which met every row;
+- extracted: transistors, with all seven blocks from their Magic extraction (the fingers of each drawn PCell joined into one instance, `runs/merged.txt`), from the release runs `signoff run signoff/tomix.toml --release`, `signoff run signoff/tomix_crossings.toml --release` and `signoff run signoff/tomix_skew.toml --release` of 2026-12-26 on commit 05eda78 (`runs/release.txt`), which met every row;
 - model: the model bench of that same run, fitted at each corner from extracted block runs (`doc/model.md`);
 - schematic: every block from its schematic (`runs/schematic.txt`).
 
@@ -60,53 +60,53 @@ Main step (GAIN high), on which every row of the specification is judged:
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, input pins to IF load | at least -2 | -0.21 | 0.80 | 2.11 | dB | extracted |
-| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.43 | | 1.21 | dB | extracted |
-| IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.41 | | dBm | extracted, tt only |
-| IIP3 | at least -6 | 0.82 | 1.86 | 2.68 | dBm | model |
-| Input P1dB | at least -17 | -8.80 | -7.69 | -6.83 | dBm | model |
-| SSB noise figure, estimate from block .noise | at most 22 | 14.3 | 16.0 | 17.3 | dB | model |
-| Model gain against the whole-chain transient | at most 0.5 | 0.26 | 0.26 | 0.27 | dB | model and extracted |
-| Wake-up, EN to gain within 1 dB of final | at most 200 | 40 | 40 | 60 | ns | extracted |
-| Reference start-up, EN step and supply ramp | at most 200 | 119.5 | 123.5 | 126.5 | ns | schematic (tomix_bias is not drawn) |
-| Power-down supply current | at most 2 | | | 0.53 | uA | extracted, ff_hot only |
-| Active power | at most 10.5 | | 8.40 | | mW | extracted, tt only |
-| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -66.2 | | dBm | extracted, tt |
-| LO feedthrough, sinks' 3-sigma imbalance | | -61.3 | -60.7 | -58.9 | dBm | model |
-| Saturation margin of the sinks, corners and crossings, both steps | at least 50 | 60.4 | 82.5 | 108.9 | mV | extracted |
-| Saturation margin of the pair, corners and crossings, both steps | at least 50 | 52.0 | 121.7 | 212.6 | mV | extracted |
-| Saturation margin of the quad at the LO crossing, corners and crossings, both steps | at least 50 | 57.0 | 219.5 | 219.5 | mV | extracted |
+| Voltage conversion gain, input pins to IF load | at least -2 | -0.03 | 0.94 | 2.22 | dB | extracted |
+| Conversion gain, 8 mismatch samples at tt | at least -2 | 0.70 | | 1.14 | dB | extracted |
+| IIP3, two tones at 2.40 and 2.42 GHz, -24 dBm each | at least -6 (stretch -2) | | 1.48 | | dBm | extracted, tt only |
+| IIP3 | at least -6 | 0.80 | 1.87 | 2.76 | dBm | model |
+| Input P1dB | at least -17 | -8.79 | -7.67 | -6.78 | dBm | model |
+| SSB noise figure, estimate from block .noise | at most 22 | 14.2 | 15.9 | 17.1 | dB | model |
+| Model gain against the whole-chain transient | at most 0.5 | 0.24 | 0.24 | 0.25 | dB | model and extracted |
+| Wake-up, EN to gain within 1 dB of final | at most 200 | 50 | 60 | 90 | ns | extracted |
+| Reference start-up, EN step and supply ramp | at most 200 | 128.5 | 148.3 | 172.9 | ns | extracted |
+| Power-down supply current | at most 2 | | | 0.54 | uA | extracted, ff_hot only |
+| Active power | at most 10.5 | | 8.48 | | mW | extracted, tt only |
+| LO feedthrough at the IF output, worst of 8 samples | at most -40 (stretch) | | -62.8 | | dBm | extracted, tt |
+| LO feedthrough, sinks' 3-sigma imbalance | | -61.5 | -60.9 | -59.1 | dBm | model |
+| Saturation margin of the sinks, corners and crossings, both steps | at least 50 | 60.4 | 82.0 | 108.1 | mV | extracted |
+| Saturation margin of the pair, corners and crossings, both steps | at least 50 | 52.4 | 121.6 | 213.3 | mV | extracted |
+| Saturation margin of the quad at the LO crossing, corners and crossings, both steps | at least 50 | 58.0 | 220.3 | 220.3 | mV | extracted |
 
 Low-gain step (GAIN low). Its limits are the project's own: each input-referred limit is the specification's main-step limit moved by the nominal 6 dB step.
 
 | Parameter | Limit | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage conversion gain, input pins to IF load | | -6.29 | -4.95 | -3.37 | dB | extracted |
-| Gain step, main step less low-gain step | 5 to 7 | 5.49 | 5.74 | 6.08 | dB | extracted |
+| Voltage conversion gain, input pins to IF load | | -6.49 | -5.19 | -3.67 | dB | extracted |
+| Gain step, main step less low-gain step | 5 to 7 | 5.89 | 6.13 | 6.45 | dB | extracted |
 | Gain step at eight crossings of supply, temperature and passives | | 5.17 | | 6.16 | dB | extracted (`runs/crossings.txt`) |
-| IIP3, two tones at 2.40 and 2.42 GHz, -18 dBm each | at least 0 | | 6.22 | | dBm | extracted, tt only |
-| IIP3 | at least 0 | 5.44 | 7.15 | 8.75 | dBm | model |
-| Input P1dB | at least -11 | -3.61 | -1.90 | -0.31 | dBm | model |
-| SSB noise figure, estimate from block .noise | at most 28 | 19.6 | 21.6 | 23.2 | dB | model |
-| Model gain against the whole-chain transient | at most 0.5 | 0.14 | 0.17 | 0.21 | dB | model and extracted |
+| IIP3, two tones at 2.40 and 2.42 GHz, -18 dBm each | at least 0 | | 6.89 | | dBm | extracted, tt only |
+| IIP3 | at least 0 | 6.14 | 7.87 | 9.53 | dBm | model |
+| Input P1dB | at least -11 | -3.05 | -1.34 | 0.29 | dBm | model |
+| SSB noise figure, estimate from block .noise | at most 28 | 20.0 | 21.9 | 23.5 | dB | model |
+| Model gain against the whole-chain transient | at most 0.5 | 0.10 | 0.14 | 0.17 | dB | model and extracted |
 | Settling after a GAIN edge either way, to within 0.5 dB | at most 50 | 20 | 20 | 20 | ns | extracted |
 | Sink current against the main step | at most 1 | | | 2e-5 | % | extracted |
-| Power-down supply current | at most 2 | | | 0.50 | uA | extracted, ff_hot only |
+| Power-down supply current | at most 2 | | | 0.51 | uA | extracted, ff_hot only |
 | Gain back within 1 dB after a 100 ns burst of 0 dBm, both steps | | 20 | 20 | 20 | ns | extracted (`runs/overload.txt`) |
 
 The saturation margins at the five hot low-supply crossings, from `signoff/tomix_crossings.toml`, and at the four skewed ones, from `signoff/tomix_skew.toml`:
 
 | Margin (mV) | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
 |---|---|---|---|---|---|
-| Sinks | 67.9 | 60.4 | 60.9 | 76.7 | 71.7 |
-| Pair | 84.8 | 81.5 | 52.0 | 90.4 | 106.6 |
-| Quad at the LO crossing | 87.2 | 122.0 | 107.6 | 57.0 | 86.6 |
+| Sinks | 67.7 | 60.5 | 60.4 | 76.1 | 71.7 |
+| Pair | 84.7 | 81.1 | 52.4 | 90.5 | 106.3 |
+| Quad at the LO crossing | 86.7 | 120.6 | 107.7 | 58.0 | 85.2 |
 
 | Margin (mV) | sf, bcs passives | sf, wcs passives | fs, bcs passives | fs, wcs passives |
 |---|---|---|---|---|
-| Sinks | 69.9 | 67.4 | 68.9 | 64.0 |
-| Pair | 63.9 | 90.4 | 79.7 | 93.3 |
-| Quad at the LO crossing | 77.3 | 97.2 | 80.2 | 113.1 |
+| Sinks | 69.4 | 67.5 | 68.2 | 64.1 |
+| Pair | 64.3 | 90.1 | 79.8 | 93.2 |
+| Quad at the LO crossing | 77.6 | 95.8 | 81.1 | 111.6 |
 
 The least conversion gain over the nine crossings on the extracted core is -1.40 dB, at ff with wcs passives (`runs/crossings.txt`).
 

@@ -457,3 +457,13 @@ that netlist exists, so the merge extracts through a configuration of its own wi
 (`layout/extract.toml`). And the extraction stops on a layout that does not match its schematic,
 so the quad's planted gate swap is built with `make gds` alone and left to the lvs check, while
 the circuit faults rebuild their own cell with `make merged DRAWN=CELL`.
+
+## The faults took 18 minutes on seven drawn blocks
+
+The first CI run with all seven blocks drawn took 34 min 16 s on 8 cores (commit b22f2fd), against
+the 30-minute bar. Its rows took 910 s and its faults 1079 s. signoff gives each of the five fault
+entries a share of the cores, so each runs its corners one after another, and the three entries
+aimed at model rows each ran the model bench three times in turn, about 6 minutes a corner with
+its eight block decks in sequence. The decks of one corner are independent, so the model bench
+now runs them four at a time, longest first, one ngspice thread each. A model run at tt went from
+about 6 minutes to 136 s of wall time for the same 390 s of CPU, with the same figures.
