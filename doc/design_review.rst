@@ -255,10 +255,12 @@ in which all seven blocks are their extracted layouts.
        back by a copy of it in the reference, and a 0.15 V rppd drop keeps the replica's feed
        clear of VDD (design notes, The rail split the headroom at the skewed corners). The
        locked configuration ``signoff/tomix_skew.toml`` holds the three headroom rows at sf and
-       fs with bcs and with wcs passives. On the extracted core every margin keeps 63.9 mV or
-       more at the four skewed corners and 52.0 mV or more at the crossings, and every sample
-       of 8 at sf and fs 50.9 mV or more. The loop has 74 to 105 degrees of phase margin where
-       it regulates.
+       fs with bcs and with wcs passives. With all seven blocks extracted every margin keeps
+       64.1 mV or more at the four skewed corners and 52.4 mV or more at the crossings. Of 8
+       samples at sf and fs every margin keeps 54.8 mV or more except the quad at fs, where one
+       sample keeps 48.5 mV (51.6 mV before the rail and the bias were drawn), which is listed
+       in ``signoff/pending``. The loop has 74 to 105 degrees of phase margin where it
+       regulates.
      - The headroom rows of ``signoff/tomix_skew.toml`` and ``signoff/tomix_crossings.toml``,
        ``runs/mismatch.txt``, ``runs/crossings.txt``, row ``vqg_ringing``,
        ``runs/vqg_loop.txt``.

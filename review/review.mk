@@ -122,9 +122,9 @@ runs/two_tone_floor.txt: benches/two_tone.sp benches/lo_load.inc circuits/*.spic
 # with the whole-chain conversion beside them.
 CROSSINGS := ss_hv_cold ss_lv_hot ff_lv_hot ff_hv_cold ss_lv_hot_bcs ff_lv_hot_wcs
 CROSSING_BENCHES := start_up headroom gm_g quad_conv load_z load_ac power_down conversion
-# The gain step on the drawn core, at the same crossings and two of the hot low-supply ones
+# The gain step on the drawn blocks, at the same crossings and two of the hot low-supply ones
 STEP_CROSSINGS := $(CROSSINGS) tt_lv_hot ff_lv_hot_bcs
-# The conversion gain on the drawn core at the hot low-supply crossings and the skewed corners
+# The conversion gain on the drawn blocks at the hot low-supply crossings and the skewed corners
 SKEWED := sf_lv_hot_bcs sf_lv_hot_wcs fs_lv_hot_bcs fs_lv_hot_wcs
 GAIN_CORNERS := tt_lv_hot ss_lv_hot ss_lv_hot_bcs ff_lv_hot_bcs ff_lv_hot_wcs $(SKEWED)
 
@@ -154,7 +154,7 @@ runs/mismatch.txt: $(call set_runs,mismatch,conversion headroom,ss_cold ff_hot) 
 
 # SCHEMATIC FIGURES
 # The sign-off configuration's benches with every cell from its schematic, for the results
-# table beside the extracted core.
+# table beside the extracted blocks.
 schematic: runs/schematic.txt
 
 runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headroom gain_step,$(ALL_CORNERS)) \
@@ -163,7 +163,7 @@ runs/schematic.txt: $(call set_runs,schematic,conversion wake_up start_up headro
 	$(collect)
 
 # MODEL AGAINST THE TRANSISTORS
-# The model bench beside the two-tone and a stepped power sweep of the extracted core, at the
+# The model bench beside the two-tone and a stepped power sweep of the extracted blocks, at the
 # three corners, in each gain step. One model run prints both steps. In the low-gain step the
 # two-tone runs at -18 dBm per tone, and both transistor runs print their settings before the
 # colon, so those sets match on them. Each record ends with the comparison and the tolerance it
@@ -197,8 +197,8 @@ runs/model_p1db_low.txt: $(call set_runs,model,model,$(ALL_CORNERS)) $(call set_
 
 # SHORT CONVERSION BENCH
 # The conversion bench, which starts enabled and runs 70 ns, beside its earlier form, which raises
-# EN at 5 ns and runs 300 ns, at each corner with the drawn core from its extraction. The LO
-# feedthrough of the core without mismatch lies near -104 dBm, where the tail of the IF coupling
+# EN at 5 ns and runs 300 ns, at each corner with the drawn blocks from their extraction. The LO
+# feedthrough of the core without mismatch lies near -102 dBm, where the tail of the IF coupling
 # still moves it by tenths of a dB, so it is held to 1 dB. The record ends with the verdict.
 CONVERSION_GAIN_TOLERANCE_DB := 0.05
 LO_FEEDTHROUGH_TOLERANCE_DB := 1.0
@@ -245,9 +245,9 @@ runs/temperature.txt: $(CONFIG) model/* benches/headroom.sp circuits/*.spice tom
 		status=$$?; cat $@.sweep >> $@.tmp && rm $@.sweep && mv $@.tmp $@ && exit $$status
 
 # GAIN AGAINST INPUT POWER
-# Both steps' stepped power sweeps on the extracted core at tt, the transistor runs of the model
+# Both steps' stepped power sweeps on the extracted blocks at tt, the transistor runs of the model
 # records
-gain_steps_command = $(PYTHON) -m tomix.sweeps gain_steps --title "extracted core at tt" \
+gain_steps_command = $(PYTHON) -m tomix.sweeps gain_steps --title "extracted blocks at tt" \
 	build/review/extracted/compression.tt/spec/compression/tt \
 	build/review/extracted_low/compression.tt/spec/compression/tt_low_gain_1.0
 
@@ -259,7 +259,7 @@ runs/gain_steps.txt: build/review/extracted/compression.tt.txt build/review/extr
 
 # GAIN-STEP SWITCH
 # The step at 2.4 GHz and the switch's share of the shunt with the drawn switch and with 80 and
-# 180 um of extra fingers beside it, on the extracted core at the three corners.
+# 180 um of extra fingers beside it, on the extracted blocks at the three corners.
 build/review/step_sizing/%.txt: RUN_CONFIG := review/extracted.toml
 build/review/step_sizing/%.txt: RUN_FLAGS := --samples 0 --at extra_fingers=0,16,36
 build/review/step_sizing/%.txt: run_heading = $(run_bench) $(run_corner) extra_fingers=[^:]*:

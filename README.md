@@ -79,7 +79,7 @@ Every row of the specification is judged in the main step (GAIN high):
 
 The low-gain step's rows are the project's own. Each input-referred limit is the specification's
 main-step limit moved by the nominal 6 dB step. The two steps side by side, all from the same
-release run, on the extracted core and the model fitted from it:
+release run, on the extracted blocks and the model fitted from it:
 
 | Figure | Main step limit | tt | ss_cold | ff_hot | Low-gain step limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
@@ -98,13 +98,13 @@ The headroom bench holds each margin as the least of both steps, and the two ste
 margins to the digits shown, since no dc flows through Rdeg_low or the shunt. The schematic reads
 the gain step about 3 dB high, 9.07, 8.93 and 9.29 dB (`runs/schematic.txt`), because it has none of the source nodes'
 extracted capacitance, so the step is judged on the extraction only (design notes, The gain step
-fell short at 2.4 GHz). On the extracted core at eight crossings of supply, temperature and
-passives the step is 5.17 to 6.16 dB, least at ff, 1.08 V, 85 C with wcs passives
+fell short at 2.4 GHz). On the extracted blocks at eight crossings of supply, temperature and
+passives the step is 5.53 to 6.57 dB, least at ff, 1.08 V, 85 C with wcs passives
 (`runs/crossings.txt`).
 
 The headroom rows are held again at the five hot low-supply crossings, 1.08 V and 85 C, in the
 locked configuration `signoff/tomix_crossings.toml`, and at the four skewed crossings, sf and fs
-at 1.08 V and 85 C, in `signoff/tomix_skew.toml`, on the same extracted core and in both steps.
+at 1.08 V and 85 C, in `signoff/tomix_skew.toml`, on the same extracted blocks and in both steps.
 The figures are from their release runs of `runs/release.txt`:
 
 | Margin (mV), limit at least 50 | tt | ss, wcs passives | ss, bcs passives | ff, bcs passives | ff, wcs passives |
@@ -119,25 +119,25 @@ The figures are from their release runs of `runs/release.txt`:
 | Pair | 64.3 | 90.1 | 79.8 | 93.2 |
 | Quad at the LO crossing | 77.6 | 95.8 | 81.1 | 111.6 |
 
-At ss with bcs passives VQG rests on the supply, so the pair's 52.0 mV there is the most that
+At ss with bcs passives VQG rests on the supply, so the pair's 52.4 mV there is the most that
 supply leaves it. Before VQG was referenced to a quad replica, the skewed crossings left the pair
 45.5 mV at sf and the quad 49.0 mV at fs (design notes, The rail split the headroom at the skewed
 corners). The least conversion gain over the five crossings and the four skewed ones on the
-extracted core is -1.40 dB, at ff with wcs passives (`runs/crossings.txt`).
+extracted blocks is -1.10 dB, at ff with wcs passives (`runs/crossings.txt`).
 
 The model is held against the transistors outside CI (`make model-records`), with a stated
-tolerance of 1 dB. In the main step its IIP3 is 0.29 to 0.78 dB above the two-tone at the three
-corners (`runs/model_iip3.txt`) and its P1dB 0.15 to 0.26 dB below a stepped power sweep
-(`runs/model_p1db.txt`). In the low-gain step its IIP3 is 0.83 to 0.94 dB above the two-tone at
--18 dBm per tone (`runs/model_iip3_low.txt`), close to the tolerance, and its P1dB within 0.42 dB
+tolerance of 1 dB. In the main step its IIP3 is 0.21 to 0.73 dB above the two-tone at the three
+corners (`runs/model_iip3.txt`) and its P1dB 0.15 to 0.27 dB below a stepped power sweep
+(`runs/model_p1db.txt`). In the low-gain step its IIP3 is 0.86 to 0.98 dB above the two-tone at
+-18 dBm per tone (`runs/model_iip3_low.txt`), close to the tolerance, and its P1dB within 0.38 dB
 of the power sweep (`runs/model_p1db_low.txt`).
 
 A 0 dBm RF burst of 100 ns followed by -30 dBm leaves the gain within 1 dB of its final value 20
 ns after the burst, in both steps at the three corners (`make overload`, `runs/overload.txt`).
 
-The start-up row simulates tomix_bias alone, now from its extraction, where the wiring on its
-start-up node costs up to 49 ns at ss_cold (design notes, Wiring on NST slowed the extracted
-start-up past 200 ns). The headroom rows are operating points, which the capacitance-only
+The start-up row simulates tomix_bias alone, now from its extraction, which adds up to 49 ns at
+ss_cold, much of it through the wiring on the start-up node (design notes, Wiring on NST slowed
+the extracted start-up past 200 ns). The headroom rows are operating points, which the capacitance-only
 extraction moves only through the resistor strips of the drawn cells. The quad-gate rail's row
 reads the drawn tomix_term. At ss and 1.08 V the rail rests on the supply and its loop has no gain
 there. Where it regulates, its loop has 74 to 105 degrees of phase margin at the three corners
@@ -162,20 +162,25 @@ cell from its schematic, from `signoff sim signoff/tomix_CELL.toml BENCH --schem
 | tomix_lobuf | LO swing at the quad gates, 2.5 GHz peak differential (mV), schematic / extracted | at least 270 | 409 / 406 | 431 / 427 | 400 / 399 |
 | tomix_ifbuf | follower gain at 100 MHz into 1 kohm and 0.5 pF (dB), schematic / extracted | at least -4.6 | -2.77 / -2.92 | -2.54 / -2.68 | -2.89 / -3.04 |
 
-The crossings of supply, temperature and passives against transistors were run once outside
-CI on the schematic (`make crossings`, `runs/crossings.txt`). Every block works there, and the
-sinks keep at least 60.9 mV, the pair 51.9 mV and the quad 71.7 mV in both steps.
+Each block's shortest bench was also run once outside CI at six crossings of supply,
+temperature and passives, on the extraction of all seven blocks (`make crossings`,
+`runs/crossings.txt`). Every block works there. The reference starts in 119 to 155 ns, the
+power-down current is at most 0.49 uA, G is 7.49 to 10.11 mS and the quad's current gain 0.507
+to 0.587, and the sinks keep at least 60.4 mV, the pair 52.4 mV and the quad 73.0 mV.
 
-Eight mismatch samples on the extracted core at ss_cold and ff_hot, and of the headroom at sf and
-fs at 1.08 V and 85 C with typical passives, are in `runs/mismatch.txt` (`make mismatch`). Every
-sample keeps 50 mV on every margin at all four in both steps. At ss_cold the sinks keep 54.6 to
-84.8 mV, the pair 77.0 to 106.5 mV and the quad 185.6 to 241.0 mV, and the gain is 1.92 to 2.34
-dB. At ff_hot the quad keeps 76.8 to 147.8 mV and the gain is -0.61 to 0.09 dB. At sf the pair
-keeps 52.4 mV and the quad 51.2 mV at the least, and at fs the quad 51.6 mV and the sinks 51.7 mV.
+Eight mismatch samples on the extracted blocks at ss_cold and ff_hot, and of the headroom at sf
+and fs at 1.08 V and 85 C with typical passives, are in `runs/mismatch.txt` (`make mismatch`). At
+ss_cold the sinks keep 59.8 to 85.4 mV, the pair 81.9 to 103.1 mV and the quad 179.6 to 241.0
+mV, and the gain is 2.02 to 2.38 dB. At ff_hot the quad keeps 83.5 to 137.9 mV and the gain is
+-0.22 to 0.10 dB. At sf the quad keeps 54.8 mV and the pair 58.2 mV at the least. At fs one
+sample of the eight leaves the quad 48.5 mV, under the 50 mV that the locked rows hold at the
+nominal crossings, where the skewed configuration gives 81.1 mV or more. With the rail and the
+bias undrawn the same samples kept 51.6 mV. It is listed in `signoff/pending` (design notes, The
+quad's mismatch margin at fs fell with the drawn blocks).
 
 The conversion bench starts from the enabled operating point and measures from 50 to 70 ns. On
-the extracted core it agrees with its earlier form, which raised EN at 5 ns and measured from
-250 to 300 ns, within 0.001 dB of gain, 0.35 dB of LO feedthrough near -103 dBm and 0.001 mW of
+the extracted blocks it agrees with its earlier form, which raised EN at 5 ns and measured from
+250 to 300 ns, within 0.001 dB of gain, 0.33 dB of LO feedthrough near -102 dBm and 0.001 mW of
 power at the three corners (`make conversion-short`, `runs/conversion_short.txt`).
 
 The two-tone bench was checked once outside CI on the schematic (`runs/two_tone_floor.txt`).
@@ -303,7 +308,7 @@ project includes `.venv` (about 300 MB).
 
 Records too long for CI are make targets that write `runs/NAME.txt` with the commands that made
 them: `make review` (with the quad-gate rail's loop gain), `make crossings` (with the gain step
-on the drawn core), `make mismatch`, `make schematic`, `make model-records` (the model beside the
+on the drawn blocks), `make mismatch`, `make schematic`, `make model-records` (the model beside the
 transistors in both steps), `make sweeps` (blockers, dynamic range, temperature and supply, and
 the gain against input power in both steps, with their plots in `doc/`), `make
 conversion-short` (the conversion bench beside its earlier form), `make overload` (recovery from
@@ -333,7 +338,7 @@ a 0 dBm burst in both steps), `make step-sizing` (the gain step against the swit
 | `tools/gmid.py`, `tools/gmid/` | gm/ID sweep of the kit's lv MOS and its generated tables |
 | `tools/rules.py` | the project's own measurement of LU.b and the wide-metal spaces |
 | `tools/merge.py` | joins the fingers of each drawn PCell in an extraction into one instance (`make merged`), and the merging studied in `runs/merged.txt` |
-| `signoff/` | sign-off configurations, the locked limits, the drawn core and headroom rows that the main, crossings and skewed configurations share (`signoff/shared/`), and the pending list |
+| `signoff/` | sign-off configurations, the locked limits, the drawn cells and headroom rows that the main, crossings and skewed configurations share (`signoff/shared/`), and the pending list |
 | `review/`, `runs/` | review decks and their recorded runs |
 | `doc/` | datasheet, model equations, review table, design notes, the seven layout pictures (written by `make gds`) and the sweep plots (written by `make sweeps`) |
 | `tests/` | pytest suite, planted faults |

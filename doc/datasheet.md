@@ -83,7 +83,7 @@ Low-gain step (GAIN low). Its limits are the project's own: each input-referred 
 |---|---|---|---|---|---|---|
 | Voltage conversion gain, input pins to IF load | | -6.49 | -5.19 | -3.67 | dB | extracted |
 | Gain step, main step less low-gain step | 5 to 7 | 5.89 | 6.13 | 6.45 | dB | extracted |
-| Gain step at eight crossings of supply, temperature and passives | | 5.17 | | 6.16 | dB | extracted (`runs/crossings.txt`) |
+| Gain step at eight crossings of supply, temperature and passives | | 5.53 | | 6.57 | dB | extracted (`runs/crossings.txt`) |
 | IIP3, two tones at 2.40 and 2.42 GHz, -18 dBm each | at least 0 | | 6.89 | | dBm | extracted, tt only |
 | IIP3 | at least 0 | 6.14 | 7.87 | 9.53 | dBm | model |
 | Input P1dB | at least -11 | -3.05 | -1.34 | 0.29 | dBm | model |
@@ -108,30 +108,30 @@ The saturation margins at the five hot low-supply crossings, from `signoff/tomix
 | Pair | 64.3 | 90.1 | 79.8 | 93.2 |
 | Quad at the LO crossing | 77.6 | 95.8 | 81.1 | 111.6 |
 
-The least conversion gain over the nine crossings on the extracted core is -1.40 dB, at ff with wcs passives (`runs/crossings.txt`).
+The least conversion gain over the nine crossings on the extracted blocks is -1.10 dB, at ff with wcs passives (`runs/crossings.txt`).
 
 The IIP3 and P1dB of the model are held against the transistors in `runs/model_iip3.txt` and `runs/model_p1db.txt` (`make model-records`), with a stated tolerance of 1 dB:
 
 | Step | Corner | IIP3, model | IIP3, two-tone | P1dB, model | P1dB, power sweep |
 |---|---|---|---|---|---|
-| main | tt | 1.86 | 1.41 | -7.69 | -7.43 |
-| main | ss_cold | 0.82 | 0.04 | -8.80 | -8.65 |
-| main | ff_hot | 2.68 | 2.39 | -6.83 | -6.63 |
-| low-gain | tt | 7.15 | 6.22 | -1.90 | -2.01 |
-| low-gain | ss_cold | 5.44 | 4.61 | -3.61 | -3.58 |
-| low-gain | ff_hot | 8.75 | 7.82 | -0.31 | -0.73 |
+| main | tt | 1.87 | 1.48 | -7.67 | -7.40 |
+| main | ss_cold | 0.80 | 0.06 | -8.79 | -8.64 |
+| main | ff_hot | 2.76 | 2.55 | -6.78 | -6.56 |
+| low-gain | tt | 7.87 | 6.89 | -1.34 | -1.44 |
+| low-gain | ss_cold | 6.14 | 5.27 | -3.05 | -2.95 |
+| low-gain | ff_hot | 9.53 | 8.59 | 0.29 | -0.08 |
 
-The low-gain step's records are `runs/model_iip3_low.txt` and `runs/model_p1db_low.txt`, with two tones of -18 dBm each. The model's IIP3 is 0.3 to 0.8 dB optimistic in the main step and 0.8 to 0.94 dB in the low-gain step, close to the tolerance, and its gain 0.1 to 0.3 dB, for the reasons given in the model's equations under Limits (`doc/model.md`).
+The low-gain step's records are `runs/model_iip3_low.txt` and `runs/model_p1db_low.txt`, with two tones of -18 dBm each. The model's IIP3 is 0.2 to 0.8 dB optimistic in the main step and 0.86 to 0.98 dB in the low-gain step, close to the tolerance, and its gain 0.1 to 0.25 dB, for the reasons given in the model's equations under Limits (`doc/model.md`).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the model folds the transconductor's `.noise` at both sidebands of the first, third and fifth LO harmonics with square-wave weights, and counts the quad's noise at its crossing for the share of the LO period that it spends there.
 
 ## Curves
 
-Conversion gain against input power in both steps, extracted core at tt, from the stepped power sweeps of the model records (`runs/gain_steps.txt`, `make sweeps`). The dashed lines mark each step's P1dB, -7.43 and -2.01 dBm.
+Conversion gain against input power in both steps, extracted blocks at tt, from the stepped power sweeps of the model records (`runs/gain_steps.txt`, `make sweeps`). The dashed lines mark each step's P1dB, -7.40 and -1.44 dBm.
 
 ![gain against input power in both steps](gain_steps.png)
 
-Gain and IM3 against input power, model at tt (`runs/dynamic_range.txt`). Over 1 MHz the noise floor is -98.0 dBm at the input, so the dynamic range to P1dB is 90.3 dB and the spurious-free range 66.6 dB.
+Gain and IM3 against input power, model at tt (`runs/dynamic_range.txt`). Over 1 MHz the noise floor is -98.1 dBm at the input, so the dynamic range to P1dB is 90.4 dB and the spurious-free range 66.7 dB.
 
 ![gain and IM3 against input power](dynamic_range.png)
 
@@ -139,7 +139,7 @@ Gain, IIP3 and SSB noise figure over temperature at 1.08, 1.2 and 1.32 V, model 
 
 ![over temperature and supply](temperature.png)
 
-Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at tt (`runs/blocker.txt`). A -10 dBm blocker costs 1.20 dB at every offset. The transconductor sees the blocker before any filtering and sets the loss, so the curves lie on each other.
+Loss of small-signal gain beside a blocker 20 to 100 MHz from the RF, model at tt (`runs/blocker.txt`). A -10 dBm blocker costs 1.19 dB at every offset. The transconductor sees the blocker before any filtering and sets the loss, so the curves lie on each other.
 
 ![blocker desensitisation](blocker.png)
 
@@ -171,4 +171,7 @@ Every block is a drawn cell with a ptap ring. The benches simulate each from Mag
 - The noise figure is an estimate from block `.noise`, not a simulation of noise in a switching circuit.
 - The mirror-width slip, one of the planted faults that test the model, leaves the transconductor compressing above the P1dB limit, so its entry aimed at p1db is not caught. It is listed in `signoff/pending`, and a second entry of the same slip, aimed at the model's sink-current row, is caught.
 - The gain-step switch's on-resistance is 17.7 % of the shunt path at ss_cold, against the tenth that the plan set to keep it out of the main step. A switch wide enough for a tenth leaves the gain step under 5 dB (`runs/step_sizing.txt`), so the 120 um switch stays, and the share is listed in `signoff/pending`. Its cost in the main step is 0.07 dB of G at ss_cold.
-- The gain step reads about 3.4 dB high on the schematic, so it is judged on the extraction only.
+- The gain step reads about 3 dB high on the schematic, so it is judged on the extraction only.
+- The slipped QX follower, the other planted fault in a circuit, leaves the pair saturated, so its entry aimed at the model's gain row is not caught. It is listed in `signoff/pending`, and a second entry of the same slip, aimed at the pair's margin, is caught.
+- Of 8 fixed-seed mismatch samples at fs, 1.08 V and 85 C, one leaves the quad 48.5 mV at the LO crossing, under the 50 mV that the headroom rows hold at the nominal crossings (`runs/mismatch.txt`). It is listed in `signoff/pending`.
+- The limits of the LO buffer's and the IF followers' own rows were derived while the core was simulated from Magic's finger-by-finger netlists, which read the chain's gain lower, so they are stricter than the chain now needs.

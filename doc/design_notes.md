@@ -467,3 +467,12 @@ aimed at model rows each ran the model bench three times in turn, about 6 minute
 its eight block decks in sequence. The decks of one corner are independent, so the model bench
 now runs them four at a time, longest first, one ngspice thread each. A model run at tt went from
 about 6 minutes to 136 s of wall time for the same 390 s of CPU, with the same figures.
+
+## The quad's mismatch margin at fs fell with the drawn blocks
+
+With all seven blocks drawn, one of the eight fixed-seed samples at fs, 1.08 V and 85 C with
+typical passives leaves the quad 48.5 mV at the LO crossing (`runs/mismatch.txt`), against 51.6
+mV for the same seeds when the rail and the bias were still simulated from their schematics. The
+nominal skewed crossings keep 81.1 mV or more and every locked row is met. The spread of the
+quad's margin at fs grew from 22 to 30 mV (one sigma over the samples). We have not yet traced
+the cause or tried a fix, so the sample is listed in `signoff/pending` with its figure.

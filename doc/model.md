@@ -79,7 +79,7 @@ GAIN low opens the shunt across Rdeg_low, and nothing else in the mixer moves. T
 | `model/gm_steps_low.sp`: ten steps at 2.4 GHz, 3.75 ns each, 5 to 140 % of 2I/G on the pins | g(A) up to past the 1 dB point |
 | `model/chain.sp` run with `low_gain=1` as `chain_low.sp` | the whole mixer's gain in this step |
 
-The source nodes carry a few tenths of a pF, which bypass Rdeg_low at 2.4 GHz. On the extracted core at tt, G is 4.49 mS and the dc slope 2.27 mS (model bench, `signoff sim signoff/tomix.toml model --corner tt`), so no figure of this step comes from a dc sweep.
+The source nodes carry a few tenths of a pF, which bypass Rdeg_low at 2.4 GHz. On the extracted blocks at tt, G is 4.29 mS and the dc slope 2.27 mS (model bench of the release run in `runs/release.txt`), so no figure of this step comes from a dc sweep.
 
 The conversion gain is the main step's product with this step's transconductance,
 
@@ -93,7 +93,7 @@ For IIP3 the two-tone run gives the transconductor's third-order term. With tone
 
 and likewise on the other side, the worse of the two counting. The sign of a3/a1 is that of Re[I(2f1 - f2) conj(I(f1))^2 I(f2)], which a memoryless cubic makes a3 a1^3 times a positive number, and a product within 20 degrees of quadrature gives no figure. The cascade is then the main step's, with a1 = G_low. We use two tones because this step compresses mostly through orders above the third, near the class-A clip. In scratch runs on the schematic at tt (not kept) the stepped run's a3 put the transconductor's IIP3 anywhere from 12 to 18 dBm with the steps fitted, the dc sweep's a3 at 23 dBm, and two tones at 12.4 dBm. The tones lie 40 MHz apart rather than the two-tone bench's 20 MHz, so that 25 ns hold whole periods, and in those runs the two spacings agreed within 0.1 dB.
 
-The steps follow 2I/G, the pin amplitude at which a linear transconductor would deliver twice the sink current, which the deck takes from its operating point and a 2.4 GHz ac point before the transient. Each step is read over its last 2.5 ns, and g(A) is fitted with a1, a3, a5 and a7 up to the first step more than 1.5 dB down. P1dB is then searched as in the main step. The quad has been fitted only up to its run's top step, so the transconductor's output at the 1 dB point must not exceed it, without the 5 % that a stage otherwise allows. The bench prints both, `p1db_gm_low_ma` and `quad_top_ma` (1.53 and 1.74 mA at tt on the extracted core).
+The steps follow 2I/G, the pin amplitude at which a linear transconductor would deliver twice the sink current, which the deck takes from its operating point and a 2.4 GHz ac point before the transient. Each step is read over its last 2.5 ns, and g(A) is fitted with a1, a3, a5 and a7 up to the first step more than 1.5 dB down. P1dB is then searched as in the main step. The quad has been fitted only up to its run's top step, so the transconductor's output at the 1 dB point must not exceed it, without the 5 % that a stage otherwise allows. The bench prints both, `p1db_gm_low_ma` and `quad_top_ma` (1.56 and 1.76 mA at tt on the extracted blocks, release run).
 
 The noise figure is the main step's equation with this step's S_gm, S_src and G. The crossing and IF-path terms are the main step's, because at the crossing a differential current at DP/DN splits equally between the loads and never reaches the IF output. A scratch `.noise` of the IF path in both steps gave the same output noise, the transconductor's share being below 1e-39 V^2/Hz against 1.1e-17 V^2/Hz from the quad.
 
@@ -112,9 +112,9 @@ The bias has a zero-current solution. Every block run of either step prints the 
 
 ## Limits
 
-- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.29 to 0.78 dB above the two-tone (`runs/model_iip3.txt`).
-- In the low-gain step the transconductor's a3 comes from two tones, but the quad's and the IF path's come from single-tone fits, and the model's IIP3 reads high there too. On the extracted core it is 0.83 to 0.94 dB above the two-tone at -18 dBm per tone at the three corners (`runs/model_iip3_low.txt`), close to the stated 1 dB, and its P1dB within 0.42 dB of the stepped sweep (`runs/model_p1db_low.txt`).
-- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.26 to 0.27 dB above the whole mixer's at the three corners, and 0.14 to 0.21 dB above it in the low-gain step (release run in `runs/release.txt`).
+- The stages are memoryless. The transconductor's third-order term comes from a dc sweep, which leaves out the pair's nonlinear capacitances and the swing of DP during commutation, and the model's IIP3 reads 0.21 to 0.73 dB above the two-tone (`runs/model_iip3.txt`).
+- In the low-gain step the transconductor's a3 comes from two tones, but the quad's and the IF path's come from single-tone fits, and the model's IIP3 reads high there too. On the extracted blocks it is 0.86 to 0.98 dB above the two-tone at -18 dBm per tone at the three corners (`runs/model_iip3_low.txt`), close to the stated 1 dB, and its P1dB within 0.38 dB of the stepped sweep (`runs/model_p1db_low.txt`).
+- G comes from an ac run with the quad at its crossing, where DP has its lowest impedance. The model's gain reads 0.24 to 0.25 dB above the whole mixer's at the three corners, and 0.10 to 0.17 dB above it in the low-gain step (release run in `runs/release.txt`).
 - A pair that is in triode only near the crossing reads far lower in the transconductor run than in the switching mixer. The gain check then fails, as the fault in the quad-gate rail's reference shows.
 - The noise figure's harmonic weights are those of a square LO, and the quad's switching noise is a share of its crossing-state noise.
 - LO feedthrough counts the sinks' imbalance and the balanced residue, and leaves out the quad's own offsets.
