@@ -228,7 +228,9 @@ cores, so the three entries aimed at model rows set the faults' time (506 to 510
 the model bench runs its eight block decks four at a time for that reason (design notes, The
 faults took 18 minutes on seven drawn blocks). The start-up fault and the QX follower's second
 entry run only short benches (33 and 32 s with their builds). The first CI run with all seven
-cells drawn, before the model's decks ran side by side, took 34 min 16 s (commit b22f2fd).
+cells drawn, before the model's decks ran side by side, took 34 min 16 s (commit b22f2fd). A
+further clean-clone run on commit d0944f7, whose changes since 05eda78 are records, documents,
+comments and the pending list, took 23 min 19 s and 158 CPU-minutes with the same verdicts.
 
 Setting up `.venv`, the build with its merged netlists, the rule measurement and the pytest suite
 take about a minute and a half together.
