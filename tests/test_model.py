@@ -595,6 +595,7 @@ def test_a_failed_main_step_fails_the_bench(monkeypatch, tmp_path, capsys):
     assert fit.main() == 1
     out, err = capsys.readouterr()
     assert out == "" and "quad.sp failed" in err
+    assert fit.started == {}
 
 
 def test_record_of_runs_at_other_settings(tmp_path):

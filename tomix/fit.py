@@ -497,17 +497,20 @@ def main(argv=None):
             print(f"tomix.fit: {name} is not set; run this as the model bench", file=sys.stderr)
             return 1
     folder = Path(env["SIGNOFF_DIR"])
-    with ThreadPoolExecutor(DECK_WORKERS) as pool:
-        start(folder, env, pool)
-        try:
-            result, parameters, sinks, shared = fit(folder, env)
-        except (BenchError, ValueError, KeyError) as error:
-            print(f"tomix.fit: {error}", file=sys.stderr)
-            return 1
+    # The started runs belong to this corner alone, so they are dropped whichever way it ends.
+    try:
+        with ThreadPoolExecutor(DECK_WORKERS) as pool:
+            start(folder, env, pool)
+            try:
+                result, parameters, sinks, shared = fit(folder, env)
+            except (BenchError, ValueError, KeyError) as error:
+                print(f"tomix.fit: {error}", file=sys.stderr)
+                return 1
 
-        # A low-step figure that cannot be computed fails its own row only.
-        low, low_sinks, failures = fit_low(folder, env, shared)
-    started.clear()
+            # A low-step figure that cannot be computed fails its own row only.
+            low, low_sinks, failures = fit_low(folder, env, shared)
+    finally:
+        started.clear()
     for failure in failures:
         print(f"tomix.fit: low-gain step: {failure}", file=sys.stderr)
     figures = {**result, **low, "sink_ua": worst_sink({**sinks, **low_sinks})}

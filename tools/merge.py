@@ -75,10 +75,16 @@ def group_key(device):
             gate, bulk, tuple(sorted((drain, source))), rest)
 
 
+def device_key(model, length, width, gate, bulk, pair):
+    """What ties a drawn device to its fingers: model, length and finger width in pm, and the nets
+    in lower case as Magic writes inner nets."""
+    return (model.lower(), length, width, gate.lower(), bulk.lower(), tuple(sorted(net.lower() for net in pair)))
+
+
 def match_key(key):
-    """A group key without the extra parameters, nets in lower case as Magic writes inner nets."""
+    """A group key without the extra parameters."""
     model, length, width, gate, bulk, pair, _ = key
-    return (model, length, width, gate.lower(), bulk.lower(), tuple(sorted(net.lower() for net in pair)))
+    return device_key(model, length, width, gate, bulk, pair)
 
 
 def read_drawn(text):
@@ -94,8 +100,8 @@ def read_drawn(text):
         try:
             drain, gate, source, bulk = entry["nodes"]
             sizes = [int(count) for count in entry["pcells"]]
-            key = (entry["model"].lower(), round(float(entry["l"]) * 1e12), round(float(entry["finger_w"]) * 1e12),
-                   gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))))
+            key = device_key(entry["model"], round(float(entry["l"]) * 1e12), round(float(entry["finger_w"]) * 1e12),
+                             gate, bulk, (drain, source))
         except (KeyError, TypeError, ValueError, AttributeError):
             raise NetlistError(f"the drawn device {name} is not model, nodes, l, finger_w and pcells") from None
         if not sizes or min(sizes) < 1:
