@@ -80,7 +80,9 @@ in which all seven blocks are their extracted layouts.
      - A class-A PMOS CT driver, 1:10 mirrors into 300 um2 of sink gate. The driver gives 0.66 mA at
        tt and 0.53 mA at ss_cold (``runs/op_probe.txt``). At ss_cold CT reaches 98 % of its
        final value 75 ns after EN, IB_GM 22 ns and IB_SF 19 ns (``runs/wake_probe.txt``). The
-       gain is within 1 dB of final 60 ns after EN at ss_cold (row ``wake_up``).
+       gain is within 1 dB of final 60 ns after EN at ss_cold (row ``wake_up``). The charge
+       grows with the coupling capacitance, so the datasheet and README allow at most the
+       10 pF per side of every testbench. No bench runs a larger one.
      - ``wake_up`` at every corner, ``runs/wake_probe.txt``, ``start_up``.
    * - R7
      - A beta multiplier has a zero-current solution, which a DC run could land on.

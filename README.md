@@ -67,7 +67,7 @@ Every row of the specification is judged in the main step (GAIN high):
 | SSB noise figure, model, estimate from block .noise (dB) | at most 22 | 15.9 | 14.2 | 17.1 |
 | Model gain against the whole-chain transient (dB) | at most 0.5 | 0.24 | 0.25 | 0.25 |
 | Sink current in the model's block runs (uA), own row | 700 to 1300 | 925.5 | 843.5 | 1098.0 |
-| Wake-up to within 1 dB of final gain (ns) | at most 200 | 50 / 60 | 60 / 90 | 40 / 50 |
+| Wake-up to within 1 dB of final gain, 10 pF RF coupling per side (ns) | at most 200 | 50 / 60 | 60 / 90 | 40 / 50 |
 | Reference start-up, EN step and 100 ns supply ramp (ns) | at most 200 | 119.8 / 148.3 | 123.5 / 172.9 | 101.7 / 128.5 |
 | Power-down supply current (uA) | at most 2 | | | 0.55 / 0.54 |
 | Active power (mW) | at most 10.5 | 8.48 / 8.48 | | |
@@ -324,7 +324,7 @@ a 0 dBm burst in both steps), `make step-sizing` (the gain step against the swit
 | VDD, VSS | 1.2 V supply and ground |
 | EN | enable, 1.2 V CMOS, high to run |
 | GAIN | gain step, 1.2 V CMOS, high for the main step, low for the low-gain step |
-| RFP, RFN | RF input, 100 ohm differential, sits at the centre-tap bias and needs ac coupling |
+| RFP, RFN | RF input, 100 ohm differential, sits at the centre-tap bias and needs ac coupling of at most 10 pF per side |
 | LOP, LON | LO input, ac-coupled on chip, 0 dBm from 50 ohm per side |
 | IFP, IFN | IF output, drives 1 kohm in parallel with 0.5 pF differential |
 

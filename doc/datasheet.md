@@ -1,6 +1,6 @@
 # tomix datasheet
 
-tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.5 mW, and reaches its final gain within 90 ns of EN rising.
+tomix is a 2.4 GHz to 100 MHz down-conversion mixer hard macro on IHP SG13G2 for the receive path of a duty-cycled low-power radio. It is a double-balanced Gilbert mixer on lv NMOS, rppd and cap_cmim. It runs from one 1.2 V supply, draws 8.5 mW, and reaches its final gain within 90 ns of EN rising with 10 pF of RF coupling per side.
 
 Its transconductor keeps the ac and dc paths apart. The pair M5/M6 has no shared tail: the two sources are joined only by Rdeg, and each source has its own NMOS sink of about 1 mA, so the bias current and the headroom do not depend on Rdeg. The topology follows "A low-power down-conversion Gilbert mixer built on a differential transconductor whose ac and dc current paths are isolated" (Majlesi Journal of Telecommunication Devices, vol. 4, no. 4, 2015), section 2.
 
@@ -30,7 +30,7 @@ Every block is drawn. The blocks are simulated from their extraction, joined by 
 | VSS | supply | ground, and the substrate of every drawn cell |
 | EN | input | enable, 1.2 V CMOS, high to run, low for power-down |
 | GAIN | input | gain step, 1.2 V CMOS, high for the main step, low for the low-gain step |
-| RFP, RFN | input | RF, 100 ohm differential, biased on chip at the centre tap; ac coupling is needed (10 pF per side in every testbench) |
+| RFP, RFN | input | RF, 100 ohm differential, biased on chip at the centre tap. Needs ac coupling of at most 10 pF per side, the value in every testbench. The centre-tap driver charges these capacitors from VSS at every wake-up, so a larger capacitor, such as a common 100 pF dc block, lengthens the wake-up |
 | LOP, LON | input | LO, ac-coupled on chip, 0 dBm from 50 ohm per side |
 | IFP, IFN | output | IF, source followers, for 1 kohm in parallel with 0.5 pF differential |
 
@@ -67,7 +67,7 @@ Main step (GAIN high), on which every row of the specification is judged:
 | Input P1dB | at least -17 | -8.79 | -7.67 | -6.78 | dBm | model |
 | SSB noise figure, estimate from block .noise | at most 22 | 14.2 | 15.9 | 17.1 | dB | model |
 | Model gain against the whole-chain transient | at most 0.5 | 0.24 | 0.24 | 0.25 | dB | model and extracted |
-| Wake-up, EN to gain within 1 dB of final | at most 200 | 50 | 60 | 90 | ns | extracted |
+| Wake-up, EN to gain within 1 dB of final, 10 pF RF coupling per side | at most 200 | 50 | 60 | 90 | ns | extracted |
 | Reference start-up, EN step and supply ramp | at most 200 | 128.5 | 148.3 | 172.9 | ns | extracted |
 | Power-down supply current | at most 2 | | | 0.54 | uA | extracted, ff_hot only |
 | Active power | at most 10.5 | | 8.48 | | mW | extracted, tt only |
